@@ -1,0 +1,85 @@
+# lazosc
+
+lazosc is a SKY130 interface IP for a wearable volatile-organic-compound monitor. It sustains the
+oscillation of a 3.6 MHz CMUT resonant gas sensor and turns it into a digital frequency count. A
+self-biased Pierce inverter, current-limited at both ends from a beta-multiplier reference with its own
+start-up, keeps the sensor oscillating near 3.71 MHz. A squarer makes the sine rail to rail, and a
+dual-edge counter counts both edges over a gate timed by a 1 MHz reference clock and returns a 19-bit
+result through a serial port. The main figure is the amplifier's input noise at resonance, because it
+sets the smallest frequency shift, and so the smallest adsorbed mass, that can be seen.
+
+```
+              sensor (off chip)
+           +------[ BvD ]------+
+           |                   |
+  xin -----+----+--------------+----- xout
+           |    |   lazosc_amp  |
+           |  +-+---[ Rf ]------+-+
+           |  |    top limiter    |       vbp
+           |  +-|>o- inverter ----+  <-------------+
+           |       bottom limiter    <--------+    |
+           |     C1           C2         vbn  |    |   settle
+           |                                  | lazosc_ref (beta multiplier,
+           |                                  |  start-up, enable, settle flag)
+           +--> lazosc_squarer --> clk --> lazosc_counter --> sdo
+               (sqin: coupled, self-biased;      (gate timer, dual-edge counters,
+                sqbuf: inverters)                 19-bit latch, serial port)
+```
+
+## Results
+
+Figures of the schematic (hand-written SPICE with junction areas and estimated wire loads), from the run
+named under the table. No block is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+Only SIGNOFF PASS is signed off. Until every row of the specification is built and met, the verdict is
+SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+
+## Use
+
+The checks need `signoff`, the project's sign-off command, installed on the machine with ngspice 45,
+Icarus Verilog 13, Yosys and the sky130A PDK in `$PDK_ROOT`. Set up once and run the channel at the typical
+corner, which prints the count, its error and the oscillation frequency:
+
+    make rtl
+    make channel
+
+Run every check, as CI does (sign-off of each configuration in `signoff/`, the open items, then the
+measurement tests):
+
+    make check
+
+While designing, one bench runs at one corner with `make sim BENCH=negres CORNER=ss_cold`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
+| `rtl/` | `lazosc_counter` and its cosimulation wrapper for ngspice's d_cosim |
+| `benches/` | ngspice decks, one a bench, and the sensor model |
+| `tools/` | Measurements of the transient benches, with their tests in `tests/` |
+| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `doc/` | Design review, design notes and recorded attempts |
+
+## Counter port
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 1 MHz reference clock |
+| rst_n | in | 1 | Asynchronous reset, active low, released on clk_ref |
+| osc_clk | in | 1 | Squarer output, through the input buffer |
+| start | in | 1 | A rising edge starts one gate. It is ignored while busy is high or while gate_cycles is 0 |
+| gate_cycles | in | 16 | Gate length in clk_ref cycles (10 gives 10 us) |
+| busy | out | 1 | High from an accepted start until the result is latched |
+| ready | out | 1 | A new result is latched. Cleared by the next start or when a read begins |
+| overflow | out | 1 | An edge counter carried out, and the result saturated at 2^19 - 1 |
+| no_clock | out | 1 | osc_clk did not acknowledge the end of the gate within 8 clk_ref cycles |
+| cs_n | in | 1 | Read select, active low. sclk must wait 4 clk_ref cycles after it falls, and it must stay high for at least 4 clk_ref cycles between reads |
+| sclk | in | 1 | Read clock, up to 10 MHz |
+| sdo | out | 1 | no_clock, overflow, then the count MSB first, changing on the falling edge of sclk |
+
+A result is latched as soon as both edge counters have acknowledged the end of the gate, or after the
+timeout, whatever the state of cs_n. A read takes a copy of the latch when cs_n falls, so a gate that ends
+during a read never mixes two results.
