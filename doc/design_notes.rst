@@ -3,6 +3,78 @@ Design notes
 
 Each design failure met while building the channel is kept here with its cause and its fix.
 
+Reference
+---------
+
+Operating point in the off state at ff_hot
+   The operating point of the reference benches at ff_hot settled in the zero-current state, so the
+   started current that the settling time is judged against was missing. A nodeset near the started
+   state (vbp one volt below vdd) now steers the solution, and the bench still refuses a solution with
+   less than 1 uA in the bottom limiter.
+
+Settle flag fell early
+   The first settle flag copied vbp through a small device and a small capacitor, and released the
+   amplifier while the current was still rising. The copy is now narrow and long (w = 0.42 um,
+   l = 8 um) and charges a 12 um by 12 um MIM capacitor, which puts the flag about 2.5 us after the
+   start-up release.
+
+Current dip when the flag latched
+   The gate charge of the flag copy kicked vbp when the flag latched, and the limiter current dipped.
+   The small gate of the long, narrow copy fixes this too.
+
+Mismatch of the reference mirror
+   With a w = 4 um, l = 2 um PMOS pair the current of the bottom limiter had a mismatch sigma of 6.2%.
+   The pair is now w = 16 um, l = 8 um, the same W/L over sixteen times the area. The sigma of the
+   limiter current is still about 5% at typical (ref_enable, 30 samples), against the 3% budget of the
+   plan, because the unit NMOS (w = 10 um, l = 1 um) and the limiter copy add their own share. This is
+   open in ``signoff/pending`` as ``ref_mirror_mismatch``.
+
+Overshoot of the start-up kick
+   A short kick device pushed the current to nine times its final value before the release. The kick
+   device is now 16 um long, so the overshoot is small and the start-up needs about 1.1 V of supply.
+
+Vectors lost across analyses
+   A ``let`` vector made before ``tran`` is gone after it, because the new plot becomes current. The
+   started current is carried across in a shell variable (``set iref_value = "$&iref"``).
+
+Amplifier
+---------
+
+Bottom limiter without headroom at ss_cold
+   With a regular-threshold PMOS in the inverter, Vsg at the core current is about 1.1 V at ss_cold,
+   which leaves the bottom limiter out of saturation at 1.7 V. The inverter PMOS is pfet_01v8_lvt.
+
+Negative resistance at ss_cold with a 5.25 pF load
+   With a series load of 5.25 pF the negative resistance at ss_cold fell under 1.5 kohm. The series load
+   is 4.8 pF, and the oscillation moves to about 3.72 MHz at typical.
+
+Swing at xout against the top rail
+   With C2t at 1.6 times C1t and a 6 uA core, xout came within 22 mV of the top rail at typical
+   (channel, tt, schematic). The amplitude at xin is set by the gm margin, and the class-C conduction of
+   the PMOS lifts the mean of xin and xout towards the top rail, so the only lever left is the ratio of
+   C2t to C1t, with the core current raised to keep the negative resistance, and the Vsg of the PMOS.
+   C2t is now four times C1t, the core runs at 9 uA (fifteen reference units) and the PMOS is
+   w = 50 um, which gives 0.20 V at typical. The margin is still 27 mV at ff_hot, as recorded under
+   Attempts, Swing margin at xout.
+
+Settle switch that barely conducts
+   xin sits 1 V to 1.5 V above vss, where an NMOS switch with its body on vss hardly turns on. The switch
+   is a low-threshold PMOS driven through a small inverter.
+
+Benches
+-------
+
+Noise referred through the motional port
+   A bench that drives current into the motional port and refers the output noise to xin counts the
+   drive's own path through C2t and reads about two thirds of the true input noise. xin is now driven
+   from an AC voltage source through a 1 F capacitor, and ngspice's input-referred noise of that source
+   is reported.
+
+Amplitude still moving at the gate
+   The start-up time was taken against the mean amplitude of the last 10 us before the gate, which a
+   slowly growing envelope would under-read. The measurement now fails unless that mean is within 1% of
+   the mean of the 10 us before it.
+
 Counter
 -------
 
@@ -10,3 +82,25 @@ XSPICE instance named with a d
    The first cosimulation deck named the digital-to-analog bridge ``dbridge``, and ngspice read it as a
    diode with no model. XSPICE instances must start with ``a``, so the bridges are named ``abridge`` and
    ``adac``.
+
+Clock that starts or stops inside the gate
+   An osc_clk that first appeared after the gate opened, or paused inside it, gave a short count with
+   no_clock clear, because only the end of the gate was acknowledged. The gate now opens only once both
+   edge counters have left their cleared state, and each edge domain sends a heartbeat that toggles
+   every 8 of its edges. A heartbeat that stays still for 4 clk_ref cycles inside the gate sets
+   no_clock.
+
+Heartbeat aliasing
+   The first heartbeat toggled every 2 edges, so at 3.6 MHz its levels lasted about half a clk_ref
+   cycle and the samples aliased into long still runs, which set no_clock on a running clock. A beat
+   level must outlast a clk_ref cycle, so the beat toggles every 8 edges, which holds from 3 MHz to
+   7 MHz.
+
+Stale running flag at the start of a gate
+   The flag that says both edge counters are running still showed the previous gate for one clk_ref
+   cycle after the clear, so the gate opened on a stopped clock. The flag is ignored in the first cycle
+   after the clear.
+
+Serial output undefined after reset
+   sdo took its value from a bit index that is only defined once cs_n has been high, so it read as
+   unknown in Icarus after reset. sdo is held low while cs_n is high.

@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and by hand calculation against the
-specification, and a second reading of the plan added cases 13 to 16. No simulator was run for the
-review itself. Each finding below is a failing case with its severity, the fix taken into the design, and
-the bench, row or test that covers it. Where the part is not built yet, the case is carried on the open
+specification, and a second reading of the plan added cases 13 to 16. A reading of the changed
+amplifier, counter and benches added cases 17 to 23, and a review of the amended amplifier budget
+(9 uA core, C2t at four times C1t) added cases 24 to 32. No simulator was run for the reviews
+themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+schematic netlist.
+Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
+row or test that covers it. Where the part is not built yet, the case is carried on the open
 items list.
 
 .. list-table::
@@ -27,13 +31,13 @@ items list.
      - A 50 pF bypass at 10 uA is a third of the device source resistance UT / I, so gm loses 10% and
        leads by 19 degrees, which shifts the frequency with amplitude.
      - medium
-     - Core current 6 uA and at least 100 pF per rail.
+     - At least 100 pF per rail, about a tenth of UT / I (140 pF at the 9 uA core).
      - negres; model_agreement (not built yet)
    * - 3
      - The amplitude formula left out C0 and assumed square-wave current, so xout clips on the virtual
        rails at ff_hot and the amplitude follows vdd.
      - medium
-     - 6 uA core, amplitude 3.8 I / gm_crit, C2t may exceed C1t, and the channel bench prints the swing
+     - Amplitude 3.8 I / gm_crit, C2t at four times C1t (case 18), and the channel bench prints the swing
        margin at xout.
      - channel (swing_margin_v at every corner); pulling
    * - 4
@@ -50,7 +54,7 @@ items list.
      - medium
      - A switch shorts xin to xout while settle is high, and the channel bench starts the motional
        current at 1 nA.
-     - startup_time; a halved-step run of the channel bench (doc/design_notes.rst)
+     - startup_time; a halved-step run of the channel bench (Design notes, Benches)
    * - 6
      - A self-bias loop broken at the gate with the sensor attached contains the oscillation loop near
        3.6 MHz, and a crossover search past the first crossing reads a margin near zero.
@@ -119,8 +123,114 @@ items list.
      - A cs_n high pulse shorter than a clk_ref period can miss the synchroniser, so the next read
        returns the previous result.
      - medium
-     - cs_n must stay high for at least 4 clk_ref cycles between reads (port table in the README).
+     - cs_n must stay high for at least 4 clk_ref cycles between reads (counter port table of the overview).
      - counter bench back-to-back reads at that minimum (not built yet)
+
+   * - 17
+     - The start-up time was taken against the mean amplitude of the 10 us before the gate, while the
+       envelope could still be creeping, so a slow start-up would read short.
+     - high
+     - The channel measurement fails unless that mean is within 1% of the mean of the 10 us before it.
+     - channel (startup_time); tests of the measurement
+   * - 18
+     - With C2t at 1.6 times C1t and a 6 uA core, the swing at xout came within 22 mV of the top rail at
+       typical and crossed it at ff_hot, and no row judged the swing margin.
+     - high
+     - C2t is four times C1t with the series load kept at 4.8 pF, the core runs at 9 uA to keep the
+       negative resistance, and the inverter PMOS is narrow (w = 50 um) to leave room under the top
+       rail. The swing margin of 0.1 V is a row of the project's own configuration.
+     - channel (swing_margin, every corner)
+   * - 19
+     - An osc_clk that first appears inside the gate, or pauses inside it for a few microseconds, gives
+       a short count with no_clock clear, because only the end of the gate was acknowledged.
+     - medium
+     - The gate opens only once both edge counters run, and a heartbeat from each edge domain sets
+       no_clock when it stays still for 4 clk_ref cycles inside the gate.
+     - counter bench cases with a late clock and a paused clock (not built yet)
+   * - 20
+     - sdo comes from a bit index that is undefined until cs_n has been high, so it reads as unknown
+       after reset in Icarus.
+     - medium
+     - sdo is held low while cs_n is high.
+     - reset test (not built yet)
+   * - 21
+     - A start pulse shorter than a clk_ref period can fall between two clk_ref edges and be lost.
+     - low
+     - start must stay high for at least 2 clk_ref cycles (counter port table of the overview).
+     - counter bench (not built yet)
+   * - 22
+     - ready still shows the previous result for a few clk_ref cycles after start, until the start is
+       accepted, so a host that polls ready at once reads an old result.
+     - low
+     - The host waits for busy before it watches ready (counter port table of the overview).
+     - counter bench (not built yet)
+   * - 23
+     - A settle flag that never falls leaves the amplifier shorted, yet the settling rows of the
+       reference would still pass on the current alone.
+     - medium
+     - ref_enable and ref_ramp give no figure unless the settle flag falls.
+     - ref_enable, ref_ramp
+
+   * - 24
+     - The bottom limiter copies one 10 um2 reference unit in weak inversion, so its current has a
+       mismatch sigma well above the 3% budget, and the worst sample at ss_cold can fall under 1.5 kohm.
+     - high
+     - None yet. Simulated sigma is 5.0% at tt, and the worst of 30 samples at ss_cold gives 1470 ohm
+       (the locked mismatch row is judged at tt, where the worst is 1983 ohm). A larger unit is left to
+       the mismatch closure and is listed as open.
+     - ref_enable (iref_ua over 30 samples), neg_resistance_mismatch
+   * - 25
+     - The top limiter (l = 2 um) mirrors a diode of l = 8 um, so its ratio to the core current depends
+       on two model bins, and mismatch could hand it control of the core.
+     - medium
+     - None yet. ref_loop prints both currents, and the ratio is 1.27 to 1.35 over the three corners. A
+       check over mismatch and the crossings is listed as open.
+     - ref_loop (itop_ua, iref_ua)
+   * - 26
+     - With C2t at four times C1t, a load at xin costs 2.9 times more negative resistance than in the
+       plan, so the squarer alone may take about 290 ohm.
+     - medium
+     - No change. The negative-resistance benches carry the squarer and its load, and the row holds at
+       every corner (1610 ohm at ss_cold).
+     - negres
+   * - 27
+     - The amplitude at xin follows UT and gm_crit, so it leaves the 0.25 V to 0.5 V window at ff_hot.
+     - low
+     - No change. The channel gives 0.52 V at ff_hot and 0.26 V at ss_cold. The duty rows cover the
+       squarer up to 0.8 V, and the swing margin at ff_hot is listed as open.
+     - channel (amplitude_v), duty_cycle
+   * - 28
+     - At 9 uA the rail bypass is a little under a tenth of UT / I, so gm leads by about 7.5 degrees at
+       ff_hot instead of 6.
+     - low
+     - No change. The negative-resistance and noise rows are simulated with the real bypass and hold at
+       every corner. The frequency shift with amplitude belongs to the model.
+     - negres, noise; model_agreement (not built yet)
+   * - 29
+     - The channel supply current looked lower than the sum of the blocks, as if a supply were missed.
+     - low
+     - Wrong. The figure is the mean of the channel's only supply over 10 us, with the core at 9 uA,
+       the reference at 1.1 uA and the squarer making up the rest. The counter input buffer is a bench
+       part on a supply of its own.
+     - channel (idd_ua)
+   * - 30
+     - An osc_clk that starts 3 us into a 10 us gate slips inside an 8-cycle window and gives a short
+       count with no_clock clear.
+     - medium
+     - The gate opens only once both edge counters run, and a heartbeat sets no_clock on a pause (case
+       19).
+     - counter bench cases (not built yet)
+   * - 31
+     - A start with gate_cycles of 0 never raises busy, so a host that waits for busy hangs.
+     - low
+     - The port table says so. The host never starts with gate_cycles of 0.
+     - counter bench case with gate_cycles of 0 (not built yet)
+   * - 32
+     - With C2t at four times C1t the frequency moves by about 2.9 ppm per fF at xin, so 70 fF of
+       supply-dependent capacitance spends the 200 ppm of the pulling row.
+     - low
+     - No change yet. The pulling row is 138 ppm at tt, and the model will take C1t from extraction.
+     - pulling (supply_pulling, stretch); model_agreement (not built yet)
 
 Checked and found to hold
 -------------------------
@@ -128,4 +238,9 @@ Checked and found to hold
 The review also worked through the negative resistance at typical, the pulling totals, the input noise
 with flicker noise, the beta-multiplier loop gain, the supply-current total, the counter widths at the
 longest gate, the dual-edge error of one count at 10 us, the core area and the CI run time, and found no
-fault in them. Simulated figures for the rows that exist are in the README's results table.
+fault in them. Simulated figures for the rows that exist are in the results table of the overview.
+
+The review of the amended budget also worked through the pulling total (3.715 MHz), the typical
+amplitude, the loss to Rf, the headroom at ss_cold and 1.7 V, the noise estimate, the supply total, the
+drive of the settle switch, the counter widths at the longest gate and the dual-edge error of a 10 us
+gate, and found them to hold.

@@ -19,11 +19,12 @@ module lazosc_counter (
     localparam int RESULT_WIDTH = 19;
     localparam int FRAME_WIDTH = RESULT_WIDTH + 2;
     localparam int ACK_TIMEOUT = 8;
+    localparam int STALL_LIMIT = 4;
 
     typedef enum logic [2:0] {
         IDLE,
         CLEAR,
-        RELEASE,
+        ARM,
         OPEN,
         WAIT_ACK
     } state_t;
@@ -68,8 +69,12 @@ module lazosc_counter (
     logic        acknowledged;
     logic        latch;
     logic        timed_out;
+    logic [1:0]  alive_sync;
+    logic        alive;
+    logic        stalled;
 
     assign acknowledged = ack_sync[1];
+    assign alive        = alive_sync[1];
     assign timed_out    = (state == WAIT_ACK) && !acknowledged && (wait_cycles == 4'(ACK_TIMEOUT - 1));
     assign latch        = (state == WAIT_ACK) && (acknowledged || timed_out);
 
@@ -90,12 +95,22 @@ module lazosc_counter (
                     end
                 end
                 CLEAR: begin
-                    state <= RELEASE;
-                    clear <= 1'b0;
+                    state       <= ARM;
+                    clear       <= 1'b0;
+                    wait_cycles <= '0;
                 end
-                RELEASE: begin
-                    state <= OPEN;
-                    gate  <= 1'b1;
+                // the gate opens only once both edge domains run, so a clock that
+                // starts late gives no_clock and never a short count; alive is stale
+                // in the first cycle, because the clear takes two cycles to come back
+                ARM: begin
+                    wait_cycles <= wait_cycles + 4'd1;
+                    if (alive && wait_cycles != 4'd0) begin
+                        state <= OPEN;
+                        gate  <= 1'b1;
+                    end else if (wait_cycles == 4'(ACK_TIMEOUT - 1)) begin
+                        state       <= WAIT_ACK;
+                        wait_cycles <= '0;
+                    end
                 end
                 OPEN: begin
                     remaining <= remaining - 16'd1;
@@ -128,6 +143,8 @@ module lazosc_counter (
     logic                   fall_carry;
     logic                   rise_done;
     logic                   fall_done;
+    logic [3:0]             rise_beat;
+    logic [3:0]             fall_beat;
 
     always_ff @(posedge osc_clk or posedge clear) begin
         if (clear) rise_reset_sync <= '0;
@@ -145,7 +162,9 @@ module lazosc_counter (
             rise_count     <= '0;
             rise_carry     <= 1'b0;
             rise_done      <= 1'b0;
+            rise_beat      <= '0;
         end else begin
+            rise_beat      <= rise_beat + 4'd1;
             rise_gate_sync <= {rise_gate_sync[1:0], gate};
             if (rise_gate_sync[1]) begin
                 rise_count <= rise_count + 1'b1;
@@ -161,7 +180,9 @@ module lazosc_counter (
             fall_count     <= '0;
             fall_carry     <= 1'b0;
             fall_done      <= 1'b0;
+            fall_beat      <= '0;
         end else begin
+            fall_beat      <= fall_beat + 4'd1;
             fall_gate_sync <= {fall_gate_sync[1:0], gate};
             if (fall_gate_sync[1]) begin
                 fall_count <= fall_count + 1'b1;
@@ -175,6 +196,42 @@ module lazosc_counter (
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) ack_sync <= '0;
         else          ack_sync <= {ack_sync[0], rise_done & fall_done};
+    end
+
+    // both domains out of their cleared state
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) alive_sync <= '0;
+        else          alive_sync <= {alive_sync[0], rise_reset_sync[1] & fall_reset_sync[1]};
+    end
+
+    // heartbeats, one toggle every 8 edges of each polarity; a domain that stops
+    // for STALL_LIMIT clk_ref cycles inside the gate sets no_clock. Each level of a
+    // beat must outlast a clk_ref cycle, or the samples alias, so osc_clk must run
+    // between 3 MHz and 7 MHz.
+    logic [2:0] rise_beat_sync;
+    logic [2:0] fall_beat_sync;
+    logic [2:0] rise_quiet;
+    logic [2:0] fall_quiet;
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            rise_beat_sync <= '0;
+            fall_beat_sync <= '0;
+            rise_quiet     <= '0;
+            fall_quiet     <= '0;
+            stalled        <= 1'b0;
+        end else begin
+            rise_beat_sync <= {rise_beat_sync[1:0], rise_beat[3]};
+            fall_beat_sync <= {fall_beat_sync[1:0], fall_beat[3]};
+
+            if (state != OPEN || rise_beat_sync[2] != rise_beat_sync[1]) rise_quiet <= '0;
+            else if (rise_quiet != 3'(STALL_LIMIT))                      rise_quiet <= rise_quiet + 3'd1;
+            if (state != OPEN || fall_beat_sync[2] != fall_beat_sync[1]) fall_quiet <= '0;
+            else if (fall_quiet != 3'(STALL_LIMIT))                      fall_quiet <= fall_quiet + 3'd1;
+
+            if (state == CLEAR) stalled <= 1'b0;
+            else if (rise_quiet == 3'(STALL_LIMIT) || fall_quiet == 3'(STALL_LIMIT)) stalled <= 1'b1;
+        end
     end
 
     // result latch; the counters are still when it loads
@@ -193,7 +250,7 @@ module lazosc_counter (
             ready <= 1'b0;
         end else if (latch) begin
             overflow <= rise_carry | fall_carry;
-            no_clock <= timed_out;
+            no_clock <= timed_out | stalled;
             ready    <= 1'b1;
             if (rise_carry | fall_carry) result <= '1;
             else                         result <= sum;
@@ -219,6 +276,7 @@ module lazosc_counter (
         else if (bit_index != 5'(FRAME_WIDTH - 1)) bit_index <= bit_index + 5'd1;
     end
 
-    assign sdo = shadow[FRAME_WIDTH-1-bit_index];
+    // low while deselected, so the line is defined from reset on
+    assign sdo = !cs_n && shadow[5'(FRAME_WIDTH - 1) - bit_index];
 
 endmodule

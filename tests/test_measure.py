@@ -156,3 +156,24 @@ def test_pull_is_the_frequency_change_in_ppm_both_ways():
     assert f_low == pytest.approx(low, rel=1e-7)
     assert pulled == pytest.approx(150, abs=2)
     assert pulling_post.pull_ppm(data, (35e-6, 55e-6), (5e-6, 25e-6))[2] == pytest.approx(150, abs=2)
+
+
+def test_settled_level_of_flat_envelope():
+    time = np.arange(0.5e-6, 160e-6, 1e-6)
+    amplitude = 0.4 * (1 - np.exp(-time / 10e-6))
+    assert measure.settled_level(time, amplitude, 160e-6, 10e-6, 0.01) == pytest.approx(0.4, rel=1e-4)
+
+
+def test_settled_level_refuses_creeping_envelope():
+    time = np.arange(0.5e-6, 160e-6, 1e-6)
+    rising = 0.4 * (1 - np.exp(-time / 60e-6))
+    falling = 0.4 * (1 + np.exp(-time / 60e-6))
+    for amplitude in (rising, falling):
+        with pytest.raises(measure.MeasureError):
+            measure.settled_level(time, amplitude, 160e-6, 10e-6, 0.01)
+
+
+def test_settled_level_needs_both_spans():
+    time = np.arange(152e-6, 160e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(time, np.full_like(time, 0.4), 160e-6, 10e-6, 0.01)

@@ -51,7 +51,7 @@ def channel_figures(data, vdd, gate):
 
     period = 1.0 / f_osc
     centres, amplitude = detrended_envelope(*measure.window(time, data["xin"], enable, gate_start), period)
-    final = float(np.mean(amplitude[centres > gate_start - 10e-6]))
+    final = measure.settled_level(centres, amplitude, gate_start, 10e-6, 0.01)
     startup = measure.rise_time_to_fraction(centres, amplitude, enable, final)
 
     frame = measure.serial_word(time, data["sdo"], data["sclk"], half, gate_end, FRAME_BITS)

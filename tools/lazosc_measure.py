@@ -104,6 +104,22 @@ def rise_time_to_fraction(time, amplitude, start, final, fraction=0.9):
     return time[reached[0]] - start
 
 
+def settled_level(time, amplitude, stop, span, tolerance):
+    """Mean amplitude over the span before stop, provided that it moved by at most tolerance
+    (a fraction) from the span before that."""
+    last = amplitude[(time >= stop - span) & (time < stop)]
+    earlier = amplitude[(time >= stop - 2 * span) & (time < stop - span)]
+    if last.size == 0 or earlier.size == 0:
+        raise MeasureError("no amplitude in the two spans before the stop")
+    level = float(np.mean(last))
+    if not level > 0:
+        raise MeasureError("the amplitude is not positive")
+    change = abs(level - float(np.mean(earlier))) / level
+    if change > tolerance:
+        raise MeasureError(f"the amplitude still moves by {100 * change:.2f}% between the last two spans")
+    return level
+
+
 def sample_at(time, value, instants):
     return np.interp(instants, time, value)
 

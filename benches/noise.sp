@@ -1,0 +1,74 @@
+sustaining amplifier input noise at 3.6 mhz
+.include $ROOT/spice/lazosc_squarer.spice
+
+* counter input buffer, sky130_fd_sc_hd__clkbuf_1 transistors with junction areas
+.subckt counter_buffer a vgnd vpwr x
+x0 vgnd a inner vgnd sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.15 as=0.15 pd=1.62 ps=1.62
+x1 x inner vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.23 as=0.23 pd=2.16 ps=2.16
+x2 x inner vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.15 as=0.15 pd=1.62 ps=1.62
+x3 vpwr a inner vpwr sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.23 as=0.23 pd=2.16 ps=2.16
+.ends
+
+* klu gives wrong .noise results
+.options sparse
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+
+* reference, amplifier and squarer
+xref vdd 0 en vbn vbp settle lazosc_ref
+xamp vdd 0 vbn vbp settle xin xout lazosc_amp
+xsquarer vdd 0 en xin clk lazosc_squarer
+xload clk 0 vdd out counter_buffer
+cout out 0 5f
+
+* bias wire estimates, pin loads, sensor static capacitance
+cvbn vbn 0 15f
+cvbp vbp 0 15f
+csettle settle 0 5f
+cxin xin 0 1p
+cxout xout 0 1p
+c0 xin xout 2p
+
+* the input is driven through a large capacitor, so that xin keeps its own dc bias and the
+* input-referred noise does not carry the drive's path through the output load
+vdrive drive 0 dc 0 ac 1
+cdrive drive xin 1
+
+* a lone poly resistor, apart from the circuit, shows that res_high_po makes thermal noise here;
+* a silent model would hide the feedback resistor's share
+iprobe 0 probe dc 0 ac 1
+xprobe probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=400
+
+* the operating point has a second solution with the reference off and its start-up latch released,
+* so the reference is steered to its running state, and a run without bias gives no figure
+.nodeset v(vbn)=0.45 v(vbp)={vdd-1}
+
+.control
+* no save list, because one drops the noise vectors
+op
+if v(settle) < v(vdd)/2 & v(vbn) > 0.2
+  set settled
+end
+
+* about 400 kohm, 81 nV/rtHz at 27 C
+noise v(probe) iprobe lin 1 3.6meg 3.6meg
+let probe_nv = onoise_spectrum*1e9
+if probe_nv > 55 & probe_nv < 115
+  set noisy
+end
+
+noise v(xout) vdrive lin 1 3.6meg 3.6meg
+let vn_nv = inoise_spectrum*1e9
+
+if $?settled & $?noisy
+  print vn_nv
+else
+  if $?settled
+    echo no figure: the poly resistor probe is outside 55 to 115 nV/rtHz
+  else
+    echo no figure: settle is still high or the reference is off at the operating point
+  end
+end
+.endc
+.end

@@ -1,0 +1,78 @@
+lazosc reference settling from enable
+
+vsupply vdd 0 {vdd}
+* the operating point sees the dc value of en (high) and the transient starts from its pulse (low)
+ven enable 0 dc {vdd} pulse(0 {vdd} 2u 20n 20n 1 2)
+ren enable en 1k
+
+xref vdd 0 en vbn vbp settle lazosc_ref
+
+* amplifier limiters as load, drains held at mid-supply
+emid mid 0 vdd 0 0.5
+vbottom mid bottom 0
+xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+vtop top mid 0
+xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+csettle settle 0 5f
+
+* started operating point, solved before the transient with the same mismatch draw
+.nodeset v(vbn)=0.4 v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
+
+.control
+save i(vbottom) i(vtop) i(vsupply) v(settle)
+op
+let iref = i(vbottom)
+let vflag = v(settle)
+let iblock = -i(vsupply) - i(vtop)
+set ok = 1
+if (iref < 1e-6) or (vflag > 0.9)
+  echo "ref_enable: no started operating point, so no settling time"
+  set ok = 0
+end
+
+if $ok
+  set iref_value = "$&iref"
+  set iblock_value = "$&iblock"
+  tran 5n 30u
+  let iref = $iref_value
+  let ithreshold = 0.9*iref
+  let iend = -1
+  let ioff = -1
+  let tsettle = -1
+  let tflag = -1
+  let iblockoff = -i(vsupply) - i(vtop)
+  meas tran ioff avg iblockoff from=1u to=1.9u
+  meas tran iend avg i(vbottom) from=28u to=30u
+  meas tran tsettle when i(vbottom)=$&ithreshold rise=1 td=2u
+  meas tran tflag when v(settle)=0.9 fall=1 td=2u
+  if (iend < 0) or (tsettle < 0)
+    echo "ref_enable: current not measured, so no settling time"
+    set ok = 0
+  end
+end
+
+if $ok
+  let iref_ua = iref*1e6
+  let iend_ua = iend*1e6
+  let iblock_ua = $iblock_value*1e6
+  let ioff_na = ioff*1e9
+  print iref_ua iend_ua iblock_ua ioff_na
+  if abs(iend/iref - 1) > 0.05
+    echo "ref_enable: current at the end differs from the started operating point by more than 5%"
+    set ok = 0
+  end
+end
+
+if $ok & (tflag < 0)
+  echo "ref_enable: the settle flag never fell, so the amplifier would stay shorted"
+  set ok = 0
+end
+
+if $ok
+  let settle_us = (tsettle - 2e-6)*1e6
+  let flag_us = (tflag - 2e-6)*1e6
+  print settle_us flag_us
+end
+.endc
+
+.end

@@ -1,0 +1,73 @@
+lazosc reference settling from a supply ramp
+
+* the operating point sees the dc value and the transient starts from the ramp at 0 V
+vsupply vdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+ren vdd en 1k
+
+xref vdd 0 en vbn vbp settle lazosc_ref
+
+* amplifier limiters as load, drains held at mid-supply
+emid mid 0 vdd 0 0.5
+vbottom mid bottom 0
+xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+vtop top mid 0
+xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+csettle settle 0 5f
+
+* started operating point, solved before the transient with the same mismatch draw
+.nodeset v(vbn)=0.4 v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
+
+.control
+save i(vbottom) i(vtop) i(vsupply) v(settle)
+op
+let iref = i(vbottom)
+let vflag = v(settle)
+let iblock = -i(vsupply) - i(vtop)
+set ok = 1
+if (iref < 1e-6) or (vflag > 0.9)
+  echo "ref_ramp: no started operating point, so no settling time"
+  set ok = 0
+end
+
+if $ok
+  set iref_value = "$&iref"
+  set iblock_value = "$&iblock"
+  tran 5n 30u
+  let iref = $iref_value
+  let ithreshold = 0.9*iref
+  let iend = -1
+  let tsettle = -1
+  let tflag = -1
+  meas tran iend avg i(vbottom) from=28u to=30u
+  meas tran tsettle when i(vbottom)=$&ithreshold rise=1 td=1u
+  meas tran tflag when v(settle)=0.9 fall=1 td=1u
+  if (iend < 0) or (tsettle < 0)
+    echo "ref_ramp: current not measured, so no settling time"
+    set ok = 0
+  end
+end
+
+if $ok
+  let iref_ua = iref*1e6
+  let iend_ua = iend*1e6
+  let iblock_ua = $iblock_value*1e6
+  print iref_ua iend_ua iblock_ua
+  if abs(iend/iref - 1) > 0.05
+    echo "ref_ramp: current at the end differs from the started operating point by more than 5%"
+    set ok = 0
+  end
+end
+
+if $ok & (tflag < 0)
+  echo "ref_ramp: the settle flag never fell, so the amplifier would stay shorted"
+  set ok = 0
+end
+
+if $ok
+  let settle_us = (tsettle - 1e-6)*1e6
+  let flag_us = (tflag - 1e-6)*1e6
+  print settle_us flag_us
+end
+.endc
+
+.end

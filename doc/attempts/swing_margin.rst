@@ -1,0 +1,31 @@
+Swing margin at xout
+====================
+
+The row asks for 0.1 V or more between the swing at xout and each virtual rail of the amplifier, at
+every corner. Each figure below comes from ``signoff sim signoff/lazosc.toml channel --corner CORNER``
+on the schematic netlist, read as swing_margin_v.
+
+The amplitude at xin is set by the gm margin (3.8 I / gm_crit), and the PMOS of the inverter conducts
+only near the troughs of xin, so the mean of xin and xout rises towards the top rail as the amplitude
+grows. The room under the top rail is Vsg of the PMOS less that lift, and the swing at xout is the swing
+at xin times C1t / C2t.
+
+Starting point
+   C2t at 1.6 times C1t, 6 uA core, PMOS w = 100 um, l = 2 um. 22 mV at tt.
+
+Attempt 1
+   C2t at three times C1t with the series load kept at 4.8 pF, and the core raised to 7.8 uA to keep
+   the negative resistance. 48 mV at tt. The swing at xout fell from 0.27 V to 0.17 V peak, but the
+   mean of xout rose by 70 mV.
+
+Attempt 2
+   C2t at four times C1t and a 9 uA core. 72 mV at tt.
+
+Attempt 3
+   The inverter PMOS narrowed from w = 150 um to w = 50 um, so that its larger Vsg leaves room under
+   the top rail, and C1 restored to keep the oscillation near 3.72 MHz. 197 mV at tt, 412 mV at ss_cold
+   and 27 mV at ff_hot, where the amplitude at xin is 0.52 V against 0.41 V at tt.
+
+The row stays open at ff_hot. A further step needs the amplitude at ff_hot brought down, for example
+by an amplitude loop or a core current that does not rise with temperature, which changes the plan of
+the amplifier.

@@ -69,17 +69,19 @@ While designing, one bench runs at one corner with `make sim BENCH=negres CORNER
 |---|---|---|---|
 | clk_ref | in | 1 | 1 MHz reference clock |
 | rst_n | in | 1 | Asynchronous reset, active low, released on clk_ref |
-| osc_clk | in | 1 | Squarer output, through the input buffer |
-| start | in | 1 | A rising edge starts one gate. It is ignored while busy is high or while gate_cycles is 0 |
+| osc_clk | in | 1 | Squarer output, through the input buffer, between 3 MHz and 7 MHz |
+| start | in | 1 | A rising edge starts one gate. It must stay high for at least 2 clk_ref cycles, and it is ignored while busy is high or while gate_cycles is 0 |
 | gate_cycles | in | 16 | Gate length in clk_ref cycles (10 gives 10 us) |
 | busy | out | 1 | High from an accepted start until the result is latched |
-| ready | out | 1 | A new result is latched. Cleared by the next start or when a read begins |
+| ready | out | 1 | A new result is latched. Cleared when the next start is accepted or when a read begins, so after a start the host waits for busy before it watches ready. A start with gate_cycles of 0 never raises busy |
 | overflow | out | 1 | An edge counter carried out, and the result saturated at 2^19 - 1 |
-| no_clock | out | 1 | osc_clk did not acknowledge the end of the gate within 8 clk_ref cycles |
+| no_clock | out | 1 | osc_clk was not running within 8 clk_ref cycles of the start, stopped for 4 clk_ref cycles inside the gate, or did not acknowledge the end of the gate within 8 clk_ref cycles |
 | cs_n | in | 1 | Read select, active low. sclk must wait 4 clk_ref cycles after it falls, and it must stay high for at least 4 clk_ref cycles between reads |
 | sclk | in | 1 | Read clock, up to 10 MHz |
-| sdo | out | 1 | no_clock, overflow, then the count MSB first, changing on the falling edge of sclk |
+| sdo | out | 1 | no_clock, overflow, then the count MSB first, changing on the falling edge of sclk. Low while cs_n is high |
 
-A result is latched as soon as both edge counters have acknowledged the end of the gate, or after the
-timeout, whatever the state of cs_n. A read takes a copy of the latch when cs_n falls, so a gate that ends
+The gate opens only once both edge counters have left their cleared state, so the gate starts a few
+clk_ref cycles after the start is accepted and never before osc_clk runs. A result is latched as soon as
+both edge counters have acknowledged the end of the gate, or after the timeout, whatever the state of
+cs_n. A read takes a copy of the latch when cs_n falls, so a gate that ends
 during a read never mixes two results.
