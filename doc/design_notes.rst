@@ -75,6 +75,15 @@ Amplitude still moving at the gate
    slowly growing envelope would under-read. The measurement now fails unless that mean is within 1% of
    the mean of the 10 us before it.
 
+Halved time step
+   The channel deck stopped at the start edge with "XSPICE time is behind vtime" from d_cosim when the
+   step limit was halved to 0.25 ns. The record of the step was therefore made on two copies of the
+   deck that stop at 159.9 us, before the start, with the step limit at 0.5 ns and at 0.25 ns
+   (``signoff sim`` at tt on the schematic netlist). Measured with the channel bench's own envelope
+   and settled-level functions, both runs give a start-up time of 77.004 us, equal to within one
+   oscillation period, which is the resolution of the measurement. The frequency over 140 us to
+   159 us is 3.72058 MHz and 3.72061 MHz, and the amplitude 0.4136 V and 0.4143 V.
+
 Counter
 -------
 

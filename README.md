@@ -31,7 +31,34 @@ sets the smallest frequency shift, and so the smallest adsorbed mass, that can b
 Figures of the schematic (hand-written SPICE with junction areas and estimated wire loads), from the run
 named under the table. No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|---|
+| function_typical (10 us gate, count error) | -1 to 1 counts | -0.41 | | | yes |
+| count_error | -1 to 1 counts | -0.41 | 0.74 | -0.56 | yes |
+| startup_time | 150 us or less | 77.0 | 98.7 | 59.4 | yes |
+| supply_current | 50 uA or less | 12.1 | | | yes |
+| neg_resistance | 1500 ohm or more | 2132 | 1614 | 2764 | yes |
+| neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 1983 | | | yes |
+| amp_noise | 15 nV/rtHz or less | 8.28 | 7.83 | 8.58 | yes |
+| amp_bias_loop (phase margin) | 45 deg or more | 130.9 | 135.8 | 121.2 | yes |
+| duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 50.69 | 49.28 | 52.07 | yes |
+| duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 51.66 | 48.53 | 53.03 | yes |
+| squarer_bias_loop (phase margin) | 45 deg or more | 71.0 | 66.6 | 77.0 | yes |
+| ref_enable | 20 us or less | 1.10 | 1.37 | 0.92 | yes |
+| ref_enable_mismatch (worst of 30) | 20 us or less | 1.11 | | | yes |
+| ref_supply_ramp | 20 us or less | 8.31 | 9.12 | 7.63 | yes |
+| ref_loop_gain | 0.7 V/V or less | 0.332 | 0.340 | 0.329 | yes |
+| supply_pulling (stretch) | 200 ppm or less | 137.7 | 187.6 | 59.3 | yes |
+| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.197 | 0.412 | 0.027 | no, open |
+
+The channel oscillates at 3.7206 MHz at tt with 0.41 V peak at xin. The model, the counter bench, the
+reset test and the flow rows are not built yet and are open, as are the faults, the layouts and the
+datasheet.
+
+Every figure comes from one run of `signoff run signoff/lazosc.toml` (the CI run) at the three corners
+of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors and
+capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at the
+corners that each row names.
 
 Only SIGNOFF PASS is signed off. Until every row of the specification is built and met, the verdict is
 SIGNOFF OPEN, with every open item listed in `signoff/pending`.
