@@ -75,6 +75,13 @@ Amplitude still moving at the gate
    slowly growing envelope would under-read. The measurement now fails unless that mean is within 1% of
    the mean of the 10 us before it.
 
+Operating point with the reference off
+   In 4 of 30 mismatch samples at ff_hot, the operating point of the negative-resistance bench settled
+   with the reference off and its start-up latch already released, so the amplifier sat at 0 V and
+   read about 8 ohm. This is a second DC solution that the start-up sequence never reaches from en. The
+   benches that start from an operating point (negres, noise, amp_loop) now steer vbn and vbp to the
+   running state with a nodeset, and give no figure when vbn is under 0.2 V.
+
 Halved time step
    The channel deck stopped at the start edge with "XSPICE time is behind vtime" from d_cosim when the
    step limit was halved to 0.25 ns. The record of the step was therefore made on two copies of the
