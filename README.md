@@ -85,7 +85,7 @@ While designing, one bench runs at one corner with `make sim BENCH=negres CORNER
 |---|---|
 | `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
 | `rtl/` | `lazosc_counter` and its cosimulation wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks, one a bench, and the sensor model |
+| `benches/` | ngspice decks, one a bench, the sensor model and the counter input buffer |
 | `tools/` | Measurements of the transient benches, with their tests in `tests/` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review, design notes and recorded attempts |
