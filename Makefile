@@ -1,12 +1,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim channel signoff pending test check clean
+.PHONY: all rtl sim channel signoff pending test check clean layout device-cells
 
 all: rtl
 
@@ -36,6 +37,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: signoff pending test
+
+# drawn layouts, into build/gds
+layout:
+	$(PYTHON_EXE) layout/device_cells.py
+
+# the device test cells have no bench, so only their drc and lvs are run
+device-cells: layout
+	$(SIGNOFF) run layout/device_cells.toml --only drc,lvs
 
 clean:
 	rm -rf build
