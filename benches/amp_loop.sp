@@ -39,14 +39,27 @@ xcopy_b vdd 0 en xin_b xout_b settle_b front_end
 vdrive_b drive_b 0 dc 0 ac 1
 cdrive_b drive_b xout_b 1
 
-* the operating point has a second solution with the reference off and its start-up latch released,
-* so the reference is steered to its running state, and a run without bias gives no figure
-.nodeset v(xcopy_a.vbn)=0.45 v(xcopy_a.vbp)={vdd-1} v(xcopy_b.vbn)=0.45 v(xcopy_b.vbp)={vdd-1}
+* The operating point has a second solution with the reference off and its start-up latch released.
+* The reference is steered to its running state by a nodeset, solved again from other guesses of vbn
+* where one lands in the off state, and a run without bias gives no figure.
+.param vbn_guess=0.45
+.nodeset v(xcopy_a.vbn)={vbn_guess} v(xcopy_a.vbp)={vdd-1} v(settle_a)=0 v(xcopy_a.xref.nr)=0.07 v(xcopy_a.xref.started)={vdd} v(xcopy_a.xref.kb)=0 v(xcopy_a.xref.flagn)={vdd}
+.nodeset v(xcopy_b.vbn)={vbn_guess} v(xcopy_b.vbp)={vdd-1} v(settle_b)=0 v(xcopy_b.xref.nr)=0.07 v(xcopy_b.xref.started)={vdd} v(xcopy_b.xref.kb)=0 v(xcopy_b.xref.flagn)={vdd}
 
 .control
 save v(vdd) v(settle_a) v(settle_b) v(xcopy_a.vbn) v(xcopy_b.vbn) v(xin_a) v(xout_a) v(xin_b) v(xout_b)
-op
-if v(settle_a) < v(vdd)/2 & v(settle_b) < v(vdd)/2 & v(xcopy_a.vbn) > 0.2 & v(xcopy_b.vbn) > 0.2
+set found = 0
+foreach guess 0.45 0.4 0.5 0.55 0.35 0.6 0.65
+  if $found = 0
+    alterparam vbn_guess = $guess
+    reset
+    op
+    if (v(settle_a) < v(vdd)/2) & (v(settle_b) < v(vdd)/2) & (v(xcopy_a.vbn) > 0.3) & (v(xcopy_b.vbn) > 0.3)
+      set found = 1
+    end
+  end
+end
+if $found
   set settled
 end
 

@@ -23,15 +23,27 @@ cxout xout 0 1p
 c0 xin xout 2p
 iport xout xin dc 0 ac 1
 
-* the operating point has a second solution with the reference off and its start-up latch released,
-* so the reference is steered to its running state, and a run without bias gives no figure
-.nodeset v(vbn)=0.45 v(vbp)={vdd-1}
+* The operating point has a second solution with the reference off and its start-up latch released.
+* The reference is steered to its running state by a nodeset, solved again from other guesses of vbn
+* where one lands in the off state, and a run without bias gives no figure.
+.param vbn_guess=0.45
+.nodeset v(vbn)={vbn_guess} v(vbp)={vdd-1} v(settle)=0 v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd}
 
 .control
 save v(vdd) v(vbn) v(xin) v(xout) v(settle) v(xamp.vtop) v(xamp.vbot) i(vsupply)
-op
+set found = 0
+foreach guess 0.45 0.4 0.5 0.55 0.35 0.6 0.65
+  if $found = 0
+    alterparam vbn_guess = $guess
+    reset
+    op
+    if (v(settle) < v(vdd)/2) & (v(vbn) > 0.3)
+      set found = 1
+    end
+  end
+end
 print v(settle) v(xin) v(xamp.vtop) v(xamp.vbot) i(vsupply)
-if v(settle) < v(vdd)/2 & v(vbn) > 0.2
+if $found
   set settled
 end
 

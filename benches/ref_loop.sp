@@ -8,9 +8,9 @@ xref vdd 0 en vbn vbp settle lazosc_ref
 * amplifier limiters as load, drains held at mid-supply
 emid mid 0 vdd 0 0.5
 vbottom mid bottom 0
-xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 vtop top mid 0
-xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 csettle settle 0 5f
 
 * test currents into the two loop nodes
@@ -20,11 +20,24 @@ csettle settle 0 5f
 itestn 0 vbn dc 0 ac 1
 itestp 0 vbp dc 0 ac 0
 
-.nodeset v(vbn)=0.4 v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
+* the reference has a second dc solution with no current, so the operating point is solved again
+* from other guesses of vbn where the nodeset lands in it
+.param vbn_guess=0.45
+.nodeset v(vbn)={vbn_guess} v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
 
 .control
-save i(vbottom) i(vtop) v(vbn) v(vbp)
-op
+save i(vbottom) i(vtop) v(vbn) v(vbp) v(settle)
+set found = 0
+foreach guess 0.45 0.4 0.5 0.55 0.35 0.6 0.65
+  if $found = 0
+    alterparam vbn_guess = $guess
+    reset
+    op
+    if (i(vbottom) > 1e-6) & (v(settle) < 0.9)
+      set found = 1
+    end
+  end
+end
 let iref = i(vbottom)
 let itop = i(vtop)
 set iref_value = "$&iref"
@@ -53,7 +66,8 @@ if $ok
   let loop_gain = real(z12*$z21_value/($z11_value*z22))
   let iref_ua = $iref_value*1e6
   let itop_ua = $itop_value*1e6
-  print iref_ua itop_ua loop_gain
+  let top_ratio = $itop_value/$iref_value
+  print iref_ua itop_ua top_ratio loop_gain
 end
 .endc
 

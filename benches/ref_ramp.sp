@@ -9,17 +9,30 @@ xref vdd 0 en vbn vbp settle lazosc_ref
 * amplifier limiters as load, drains held at mid-supply
 emid mid 0 vdd 0 0.5
 vbottom mid bottom 0
-xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 vtop top mid 0
-xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 csettle settle 0 5f
 
 * started operating point, solved before the transient with the same mismatch draw
-.nodeset v(vbn)=0.4 v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
+.param vbn_guess=0.45
+.nodeset v(vbn)={vbn_guess} v(vbp)={vdd-1} v(xref.nr)=0.07 v(xref.started)={vdd} v(xref.kb)=0 v(xref.flagn)={vdd} v(settle)=0
 
 .control
 save i(vbottom) i(vtop) i(vsupply) v(settle)
-op
+* The reference has a second dc solution with no current, and a fixed nodeset can land in it at
+* some corners and samples, so the operating point is solved again from other guesses of vbn.
+set found = 0
+foreach guess 0.45 0.4 0.5 0.55 0.35 0.6 0.65
+  if $found = 0
+    alterparam vbn_guess = $guess
+    reset
+    op
+    if (i(vbottom) > 1e-6) & (v(settle) < 0.9)
+      set found = 1
+    end
+  end
+end
 let iref = i(vbottom)
 let vflag = v(settle)
 let iblock = -i(vsupply) - i(vtop)
@@ -41,8 +54,12 @@ if $ok
   meas tran iend avg i(vbottom) from=28u to=30u
   meas tran tsettle when i(vbottom)=$&ithreshold rise=1 td=1u
   meas tran tflag when v(settle)=0.9 fall=1 td=1u
-  if (iend < 0) or (tsettle < 0)
-    echo "ref_ramp: current not measured, so no settling time"
+
+  * end current against the started operating point, a figure even when the reference never starts
+  let end_ratio = iend/iref
+  print end_ratio
+  if tsettle < 0
+    echo "ref_ramp: the current never reached 90% of the started operating point, so no settling time"
     set ok = 0
   end
 end
@@ -58,9 +75,11 @@ if $ok
   end
 end
 
-if $ok & (tflag < 0)
-  echo "ref_ramp: the settle flag never fell, so the amplifier would stay shorted"
-  set ok = 0
+if $ok
+  if tflag < 0
+    echo "ref_ramp: the settle flag never fell, so the amplifier would stay shorted"
+    set ok = 0
+  end
 end
 
 if $ok
