@@ -1,9 +1,10 @@
 .subckt lazosc_ref vdd vss en vbn vbp settle
 
 * beta multiplier, K = 8
-xunit vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit device copied by the bottom limiter
-xwide vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight units in one device, for one threshold draw over the largest area
-xres nr vss vss sky130_fd_pr__res_high_po w=0.69 l=265 $ 70 mV at 0.6 uA
+xunit vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit finger copied by the bottom limiter, 40 um2 to halve its mismatch
+xwide vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ eight unit fingers round the unit in a common centroid
+xres1 nr nr_bend vss sky130_fd_pr__res_high_po w=0.69 l=132.5 $ 70 mV at 0.6 uA across both bars
+xres2 nr_bend vss vss sky130_fd_pr__res_high_po w=0.69 l=132.5 $ equal to the first bar
 xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit w/l at sixteen times the area, because its mismatch goes straight into the vbn current
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the mirror
 
@@ -18,7 +19,7 @@ xkick vbp kb kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4
 xkicken kick en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, to keep the kick weak
 
 * start-up release
-xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ an eighth of the unit
+xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ an eighth of the unit
 xsensegate sensep kb sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 xsensediode sensep sensep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
 xsensecopy started sensep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one to one with the mirror input
@@ -37,17 +38,4 @@ xflaghold flagn settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.1
 xflagp settle flagn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the switch gate in the amplifier
 xflagn settle flagn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the switch gate in the amplifier
 
-* wire load estimates
-cvbn vbn vss 5f
-cvbp vbp vss 5f
-cnr nr vss 10f
-cenb en_b vss 2f
-ckick kick vss 1f
-ckb kb vss 3f
-csense sense vss 1f
-csensep sensep vss 2f
-cstarted started vss 2f
-cflaga flaga vss 1f
-cflagn flagn vss 2f
-csettle settle vss 3f
 .ends
