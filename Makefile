@@ -7,7 +7,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim channel signoff pending test check clean layout device-cells
+.PHONY: all rtl sim channel signoff pending test check clean layout extracted device-cells plots crossings
 
 all: rtl
 
@@ -18,16 +18,17 @@ build/rtl/lazosc_counter_cosim.vvp: rtl/lazosc_counter.sv rtl/lazosc_counter_cos
 	iverilog -g2012 -o $@ $^
 
 # one bench at one corner, while designing
-sim: rtl
+sim: rtl extracted
 	$(SIGNOFF) sim signoff/lazosc.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 channel:
 	$(MAKE) sim BENCH=channel CORNER=tt
 
-signoff: rtl
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+# every configuration, side by side: make -k -j signoff
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: rtl extracted
+	$(SIGNOFF) run signoff/$*.toml -j $(JOBS)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -39,12 +40,42 @@ test:
 check: signoff pending test
 
 # drawn layouts, into build/gds
-layout:
-	$(PYTHON_EXE) layout/device_cells.py
+LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON_EXE) $<
+
+# Magic's extraction with the sidewall capacitance of the poly bars added, which neither the kit's
+# resistor model nor Magic gives; the configurations sign off on this netlist
+extracted: $(LAYOUT_CELLS:%=build/own/%.spice)
+
+build/own/%.spice: build/gds/%.gds spice/%.spice tools/sidewall.py
+	$(SIGNOFF) extract layout/cells.toml $* --to build/magic
+	mkdir -p $(@D)
+	$(PYTHON) tools/sidewall.py build/magic/$*.spice $@
+
+# pictures of the drawn cells for the documents
+plots: layout
+	for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/plot_cell.py build/gds/$$cell.gds doc/layout/$$cell.png || exit 1; \
+	done
 
 # the device test cells have no bench, so only their drc and lvs are run
-device-cells: layout
+device-cells:
+	$(PYTHON_EXE) layout/device_cells.py
 	$(SIGNOFF) run layout/device_cells.toml --only drc,lvs
+
+# block benches at the crossings of the corners, outside CI, on the schematic and on the extracted netlists
+CROSSINGS := ss_1v7_70c,ff_1v7_70c,ff_1v9_m20c,sf_1v7_m20c,sf_1v9_70c,fs_1v7_m20c,fs_1v9_70c,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := negres noise amp_loop duty squarer_loop ref_enable ref_ramp ref_loop channel
+
+crossings: rtl extracted
+	$(SIGNOFF) sim crossings/lazosc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic -j $(JOBS) \
+		--out build/crossings/schematic
+	$(SIGNOFF) sim crossings/lazosc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/crossings/extracted
 
 clean:
 	rm -rf build

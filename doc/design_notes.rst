@@ -24,10 +24,24 @@ Current dip when the flag latched
 
 Mismatch of the reference mirror
    With a w = 4 um, l = 2 um PMOS pair the current of the bottom limiter had a mismatch sigma of 6.2%.
-   The pair is now w = 16 um, l = 8 um, the same W/L over sixteen times the area. The sigma of the
-   limiter current is still about 5% at typical (ref_enable, 30 samples), against the 3% budget of the
-   plan, because the unit NMOS (w = 10 um, l = 1 um) and the limiter copy add their own share. This is
-   open in ``signoff/pending`` as ``ref_mirror_mismatch``.
+   The pair is now w = 16 um, l = 8 um, the same W/L over sixteen times the area.
+
+Mismatch of the limiter current
+   With the pair fixed, the bottom-limiter current still had a sigma of 5.0% at tt, 5.8% at ss_cold
+   and 4.4% at ff_hot (ref_enable, 30 samples, iref_ua), against the 3% budget of the plan. The unit
+   NMOS (w = 10 um, l = 1 um) and the limiter that copies it run in weak inversion, where a threshold
+   step dVth moves the copied current by dVth / (n UT), about 3% per millivolt. No arrangement of the
+   layout cancels this random part, so the unit is now w = 20 um, l = 2 um, four times the area at the
+   same W/L, and the K device and the limiter are built from the same finger. The sigma is now 2.7% at
+   tt, 3.2% at ss_cold and 2.4% at ff_hot (same bench and samples, schematic).
+
+Current lost at ss_cold with the longer unit
+   At l = 2 um the reference gives 2.8% less current at ss_cold than at l = 1 um (6.80 uA against
+   7.00 uA in the limiter), so the negative resistance at ss_cold fell from 1614 ohm to 1566 ohm and
+   the worst of 30 samples was 1491 ohm. The limiter now has sixteen unit fingers (9.6 uA at tt), which
+   gives 1650 ohm at ss_cold with the worst sample at 1567 ohm (negres, schematic). The top limiter is
+   w = 80 um to keep its ratio near 1.3. The swing margin at ff_hot falls from 26 mV to 22 mV with the
+   larger current (channel, ff_hot, schematic), and that row stays open.
 
 Overshoot of the start-up kick
    A short kick device pushed the current to nine times its final value before the release. The kick
@@ -90,6 +104,19 @@ Halved time step
    and settled-level functions, both runs give a start-up time of 77.004 us, equal to within one
    oscillation period, which is the resolution of the measurement. The frequency over 140 us to
    159 us is 3.72058 MHz and 3.72061 MHz, and the amplitude 0.4136 V and 0.4143 V.
+
+Operating point in the off state at the crossings
+   At fs, 1.9 V, 70 C the operating point of negres, noise and amp_loop settled with the reference
+   off in spite of the nodesets on vbn and vbp, and ref_enable found no started point in 2 of 30
+   samples. A nodeset that is 0.1 V away from the real vbn (0.52 V there) lets the solution fall into
+   the zero-current state. Every bench that starts from an operating point now also sets the start-up
+   latch and settle nodes, and solves the operating point again from other values of vbn (0.35 V to
+   0.65 V) until the reference runs, and says in one line when none does.
+
+Error instead of a plain line in ref_enable
+   When ref_enable found no started operating point, its last check still read the settle-flag time,
+   which only exists after the transient, and ngspice stopped with "vector tflag is not available".
+   The check is now nested under the test that the transient ran.
 
 Counter
 -------

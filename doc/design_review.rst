@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, by reading and by hand calculation against the
 specification, and a second reading of the plan added cases 13 to 16. A reading of the changed
 amplifier, counter and benches added cases 17 to 23, and a review of the amended amplifier budget
-(9 uA core, C2t at four times C1t) added cases 24 to 32. No simulator was run for the reviews
-themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+(9 uA core, C2t at four times C1t) added cases 24 to 32. A reading of the plan's layout, model and
+fault sections with the built netlists added cases 33 to 37, and the closure of corners and
+mismatch added cases 38 to 41. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
 schematic netlist.
 Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
 row or test that covers it. Where the part is not built yet, the case is carried on the open
@@ -175,17 +176,16 @@ items list.
      - The bottom limiter copies one 10 um2 reference unit in weak inversion, so its current has a
        mismatch sigma well above the 3% budget, and the worst sample at ss_cold can fall under 1.5 kohm.
      - high
-     - None yet. Simulated sigma is 5.0% at tt, and the worst of 30 samples at ss_cold gives 1470 ohm
-       (the locked mismatch row is judged at tt, where the worst is 1983 ohm). A larger unit is left to
-       the mismatch closure and is listed as open.
-     - ref_enable (iref_ua over 30 samples), neg_resistance_mismatch
+     - The unit is now four times larger (w = 20 um, l = 2 um) and the limiter is sixteen of its
+       fingers, which brings the sigma from 5.0% to 2.7% at tt (cases 33 and 38).
+     - ref_enable (iref_ua over 30 samples), neg_resistance_mismatch at every corner
    * - 25
      - The top limiter (l = 2 um) mirrors a diode of l = 8 um, so its ratio to the core current depends
        on two model bins, and mismatch could hand it control of the core.
      - medium
-     - None yet. ref_loop prints both currents, and the ratio is 1.27 to 1.35 over the three corners. A
-       check over mismatch and the crossings is listed as open.
-     - ref_loop (itop_ua, iref_ua)
+     - ref_loop prints the ratio, which a row of the project's own holds to 1.1 or more over mismatch
+       at every corner, and the crossings were run too (case 41).
+     - top_limiter_ratio; make crossings
    * - 26
      - With C2t at four times C1t, a load at xin costs 2.9 times more negative resistance than in the
        plan, so the squarer alone may take about 290 ohm.
@@ -231,6 +231,82 @@ items list.
      - low
      - No change yet. The pulling row is 138 ppm at tt, and the model will take C1t from extraction.
      - pulling (supply_pulling, stretch); model_agreement (not built yet)
+
+   * - 33
+     - The worst of 30 mismatch samples at ss_cold gives 1470 ohm of negative resistance on the
+       schematic, and extraction lowers it by about 0.86% per 100 fF at xin, 0.34% per 100 fF at xout
+       and 0.28% per 10 fF between them. The 5% sigma of the limiter current is random mismatch of the
+       10 um2 unit, which no layout arrangement cancels.
+     - high
+     - The unit is w = 20 um, l = 2 um (four times the area), and the K device and the bottom limiter
+       are built from its finger; the limiter has sixteen fingers to win back the current that the
+       longer unit loses at ss_cold (case 38). neg_resistance_mismatch is judged at all three corners.
+       EXTRACTED_C1
+     - neg_resistance_mismatch at tt, ss_cold and ff_hot on the extracted netlists
+   * - 34
+     - The kit's res_high_po model holds only the area capacitance of a bar, half at each end, and no
+       sidewall part, which is about three times larger for a 0.35 um bar (about 40 fF for each Rf bar
+       of 400 um). If the extraction misses it too, negres and duty read optimistic.
+     - medium
+     - SIDEWALL_FIX
+     - SIDEWALL_COVER
+   * - 35
+     - With the start-up kick device on vbn in place of vbp the reference never starts after en, but no
+       settling row can fail by a figure, because the benches give no settle time at all. On a supply
+       ramp the slip can even start and pass near 10 us.
+     - high, for the fault
+     - ref_enable and ref_ramp print end_ratio, the current at the end of the run over the started
+       operating point's current, held to 0.95 or more by rows of the project's own
+       (ref_enable_end, ref_ramp_end). The planted start-up fault is aimed at ref_enable_end on the
+       en edge, where the slip gives a ratio near zero.
+     - fault_reference_startup in CI
+   * - 36
+     - A bottom limiter mirrored 1:1 stops the oscillator, so the model's figures would fail only by
+       giving no value.
+     - high, for the fault
+     - The model bench is to print the model's own small-signal negative resistance from its block-run
+       parameters, held to 1.5 kohm by a row of the project's own, and the limiter-ratio fault is to
+       be aimed at it.
+     - fault_limiter_ratio (the model is not built yet; listed as open)
+   * - 37
+     - A fault reruns its row at every corner, and the drawn cells add DRC, LVS, extraction and corner
+       runs, so CI run one configuration after another would reach 30 to 40 minutes.
+     - low
+     - The configurations run side by side (``make -k -j 4 signoff``), and the faults sit on short
+       benches (ref_enable, and lvs of the amplifier).
+     - CI_TIME
+   * - 38
+     - With the unit at l = 2 um the reference gives 2.8% less current at ss_cold, so the nominal
+       negative resistance there fell from 1614 ohm to 1566 ohm and the worst of 30 samples to
+       1491 ohm.
+     - high
+     - Sixteen limiter fingers (9.6 uA at tt) and a top limiter of w = 80 um. The limiter-current
+       sigma is 2.7% at tt, 3.2% at ss_cold and 2.4% at ff_hot, against 5.0%, 5.8% and 4.4% before
+       (ref_enable, 30 samples, schematic). The swing margin at ff_hot falls by 4 mV and stays open.
+     - neg_resistance_mismatch; ref_enable (iref_ua over 30 samples)
+   * - 39
+     - At fs, 1.9 V, 70 C the operating point of negres, noise and amp_loop fell into the
+       reference-off solution in spite of the nodesets, so no figure was printed, and ref_enable
+       stopped with an ngspice error in 2 of 30 samples.
+     - medium
+     - Every operating-point bench sets the start-up latch nodes too and solves again from other
+       guesses of vbn until the reference runs, and says in one plain line when none does.
+       ref_enable and ref_ramp no longer read the flag time when no transient ran.
+     - make crossings, every bench at every crossing with 30 samples where a row has them
+   * - 40
+     - At the crossings the swing margin is 40 mV at fs, 1.9 V, 70 C and under 0.1 V at two more
+       crossings, and the duty cycle at 50 mV with mismatch reaches 54.5% at fs, 1.9 V, 70 C.
+     - medium
+     - No change to the squarer: the duty row holds at every crossing. The swing margin stays open
+       with its three recorded attempts.
+     - make crossings (Crossings); swing_margin listed as open
+   * - 41
+     - The top limiter (l = 2 um) mirrors a diode of l = 8 um, so its ratio to the core current rests on
+       two model bins, and mismatch could hand it control of the core.
+     - medium
+     - ref_loop prints top_ratio, held to 1.1 or more over 30 samples at each corner by a row of the
+       project's own (top_limiter_ratio). The worst over the crossings is 1.20 (sf, 1.7 V, -20 C).
+     - top_limiter_ratio; make crossings
 
 Checked and found to hold
 -------------------------

@@ -8,13 +8,16 @@ import klayout.lay as lay
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def plot(gds, png, width=800):
+def plot(gds, png, size=800):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
     box = view.cellview(0).cell.dbbox()
-    height = max(100, int(width * box.height() / box.width()))
+    if box.width() >= box.height():
+        width, height = size, max(100, int(size * box.height() / box.width()))
+    else:
+        width, height = max(100, int(size * box.width() / box.height())), size
     view.zoom_box(box.enlarged(0.02 * box.width(), 0.02 * box.height()))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
