@@ -118,6 +118,32 @@ Error instead of a plain line in ref_enable
    which only exists after the transient, and ngspice stopped with "vector tflag is not available".
    The check is now nested under the test that the transient ran.
 
+Layout
+------
+
+Implant gap at the kick devices
+   In the reference the implant of the kick devices' tap strip stood 0.16 um from the implant of the
+   logic rail's tap, under the 0.38 um that the kit's deck allows (psdm.1). The two implants are now
+   one rectangle.
+
+Notch between two MIM plates
+   The 3 um and 12 um capacitors of the reference first had bottom plates that met with a notch, which
+   the kit's deck read as a plate spacing (capm.2b). One met3 rectangle now covers both plates.
+
+Short gate bars in the mirror row
+   The gate met1 of the shared device-drawing function stops short of the outer diffusion strips, by
+   0.125 um on the mirror row, so a straight tie from the vbp strip to the gates missed. The reference
+   script extends the gate metal where a gate meets its drain.
+
+Poly sidewall capacitance in no netlist
+   The kit's res_high_po model holds only the area capacitance of a bar over field oxide, half at each
+   end, and Magic's extraction gives nothing over a resistor body, so about 44 fF of sidewall
+   capacitance for each 400 um bar was in no simulated netlist. ``tools/sidewall.py`` adds it at the
+   perimeter value of Magic's own extraction rules for poly over field (55.27 aF/um), half at each
+   end of each bar, and the configurations sign off on that netlist (``make extracted``). The
+   extraction of a lone 400 um bar (the device test cell) shows 0.59 fF at each head and no body
+   capacitance.
+
 Counter
 -------
 
