@@ -1,4 +1,5 @@
 lazosc reference settling from enable
+.include $ROOT/benches/limiter_load.spice
 
 vsupply vdd 0 {vdd}
 * the operating point sees the dc value of en (high) and the transient starts from its pulse (low)
@@ -10,9 +11,8 @@ xref vdd 0 en vbn vbp settle lazosc_ref
 * amplifier limiters as load, drains held at mid-supply
 emid mid 0 vdd 0 0.5
 vbottom mid bottom 0
-xbottom bottom vbn 0 0 sky130_fd_pr__nfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 vtop top mid 0
-xtop top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xlimiters vdd 0 vbn vbp bottom top limiter_load
 csettle settle 0 5f
 
 * started operating point, solved before the transient with the same mismatch draw

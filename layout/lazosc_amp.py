@@ -104,16 +104,16 @@ via_stack(top, "met1", "met2", box(XIN_LANE[0], head.bottom, XIN_LANE[1], head.t
 rect("met2", XIN_LANE[0], heads[6][0].bottom, XIN_LANE[1], SWITCH_Y - 0.3)
 rect("met2", XOUT_LANE[0], heads[1][0].bottom, XOUT_LANE[1], SWITCH_Y + 0.62)
 
-# bottom limiter, sixteen reference fingers
+# bottom limiter, eighteen reference fingers
 p0 = 14.4
-bot = mosfet(layout, "nfet_01v8", 20, 2, 16, gate="bottom", dummies=True)
+bot = mosfet(layout, "nfet_01v8", 20, 2, 18, gate="bottom", dummies=True)
 bot_y = p0 + TAP + 0.685
-bot_x = XC - (18 * 2.29 + 0.29) / 2
+bot_x = XC - (20 * 2.29 + 0.29) / 2
 pins = place(top, bot, snap(bot_x), snap(bot_y))
 bot_top = bot_y + 20
 p1 = bot_top + 0.69
-ptap(0, p0, bot_x + 42.0, p0 + TAP)
-ptap(0, p1, bot_x + 42.0, p1 + TAP)
+ptap(0, p0, bot_x + 46.3, p0 + TAP)
+ptap(0, p1, bot_x + 46.3, p1 + TAP)
 extend(metal(pins, "s"), p1 + 0.1)
 collect(metal(pins, "d"), bot_y + 10, metal(pins, "d", 0).left, X_BOT_EXIT + 0.5)
 
@@ -162,12 +162,13 @@ rect("met1", 83.0, n1, X_VTOP + 0.5, n1 + TAP)
 # top limiter
 well_bottom = n1 + TAP + 0.18 + 1.3
 top_y = well_bottom + 0.18
-limiter = mosfet(layout, "pfet_01v8", 10, 2, 8, gate="top")
-pins = place(top, limiter, snap(XC - (8 * 2.29 + 0.29) / 2), snap(top_y))
+limiter = mosfet(layout, "pfet_01v8", 10, 2, 12, gate="top")
+pins = place(top, limiter, snap(XC - (12 * 2.29 + 0.29) / 2), snap(top_y))
 n2 = top_y + 10 + 0.685
 ntap(45.8, n2, 85.0, n2 + TAP)
 rect("met1", 85.0, n2, X_VDD + 0.5, n2 + TAP)
 extend(metal(pins, "d"), n1 + 0.1)
+rect("met1", metal(pins, "d", 0).left, n1, 68.4, n1 + TAP)
 collect(metal(pins, "s"), top_y + 5, metal(pins, "s", 0).left, X_VDD + 0.5)
 gate = metal(pins, "g", 0)
 vbp = via_stack(top, "met1", "met2", box(gate.left, gate.bottom, gate.left + 0.4, gate.top))
@@ -253,8 +254,8 @@ for y in strips:
 rect("met1", X_VTOP, n1, X_VTOP + 0.5, gate.top)
 
 # c1, four units at xin
-unit = cap_mim(layout, 22)
-c1 = [place(top, unit, 1.0 + column * 22.84, 18.0 + row * 22.84) for row in range(2) for column in range(2)]
+unit = cap_mim(layout, 21.35)
+c1 = [place(top, unit, 1.0 + column * 22.19, 18.0 + row * 22.19) for row in range(2) for column in range(2)]
 plates = [p["top"][0][1] for p in c1]
 for row in range(2):
     y = plates[2 * row].bottom + 10.0
@@ -267,8 +268,8 @@ rect("met3", -0.29, 30.0, 1.0, 32.0)
 via_stack(top, "met1", "met3", box(-0.29, 30.0, 0.0, 32.0))
 
 # c2, sixteen units at xout over the capacitors
-unit = cap_mim(layout, 26.5)
-c2_x, c2_y, c2_pitch = 112.0, 18.0, 27.34
+unit = cap_mim(layout, 25.865)
+c2_x, c2_y, c2_pitch = 112.0, 18.0, 26.705
 c2 = [place(top, unit, c2_x + column * c2_pitch, c2_y + row * c2_pitch) for row in range(4) for column in range(4)]
 plates = [p["top"][0][1] for p in c2]
 for row in range(4):

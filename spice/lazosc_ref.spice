@@ -2,11 +2,26 @@
 
 * beta multiplier, K = 8
 xunit vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit finger copied by the bottom limiter, 40 um2 to halve its mismatch
-xwide vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ eight unit fingers round the unit in a common centroid
+* the K device is eight unit fingers round the unit in a common centroid, written finger by finger
+* because the model bins follow the finger width
+xwide1 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit finger
+xwide2 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide3 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide4 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide5 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide6 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide7 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
+xwide8 vbp vbn nr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger
 xres1 nr nr_bend vss sky130_fd_pr__res_high_po w=0.69 l=132.5 $ 70 mV at 0.6 uA across both bars
 xres2 nr_bend vss vss sky130_fd_pr__res_high_po w=0.69 l=132.5 $ equal to the first bar
-xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit w/l at sixteen times the area, because its mismatch goes straight into the vbn current
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the mirror
+xmirror1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w = 16 um, l = 8 um in four fingers, because its mismatch goes straight into the vbn current
+xmirror2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
+xmirror3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
+xmirror4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
+xdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ interdigitated with the mirror
+xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
+xdiode3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
+xdiode4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same finger
 
 * enable
 xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long enough to keep leakage low
