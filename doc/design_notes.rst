@@ -135,6 +135,37 @@ Short gate bars in the mirror row
    0.125 um on the mirror row, so a straight tie from the vbp strip to the gates missed. The reference
    script extends the gate metal where a gate meets its drain.
 
+Tap strips meeting the guard ring
+   In the amplifier, the tap strips that ran into the guard ring put their contacts too close to the
+   ring's own (mcon.2 in Magic, ct.2 in the kit's deck), and stopping them short left a 0.15 um gap in
+   the p+ implant (psdm.1). The strips now stop 0.4 um short, join the ring on met1, and the implant
+   gap is filled.
+
+Model bins of the drawn fingers
+   The reference's K device was drawn as eight fingers of w = 20 um and its PMOS pair as fingers of
+   w = 4 um, while the schematic had one device of each total width. The kit's models are binned by
+   finger width, so the extracted reference gave a different vbp, and the top-limiter ratio fell from
+   1.28 on the schematic to 0.95 at ss_cold (ref_loop, schematic limiter copy against the extracted
+   reference), which hands the core to the top limiter. The schematics now write every matched or
+   mirrored device finger by finger as drawn, the reference benches load the reference with the
+   limiters finger by finger, and the top limiter is twelve fingers of w = 10 um (ratio 1.39 at
+   ss_cold, schematic and extracted alike).
+
+Limiter wider than its taps and rails
+   Widening the amplifier's limiters left the outer source strips of the bottom limiter beyond its tap
+   strips and the leftmost drain of the top limiter beyond the vtop rail, and LVS found them open. The
+   tap strips and the rail now follow the device width.
+
+Negative resistance lost to the extraction
+   With the three cells extracted, the negative resistance at ss_cold fell from 1630 ohm to 1440 ohm,
+   with the worst of 30 samples at 1358 ohm. The amplifier's own share was 128 ohm, of which the MIM
+   arrays took the most: Magic adds about 0.095 fF/um2 between the top-plate metal and the bottom
+   plate on top of the capacitor itself (0.22 pF on xin and 1.06 pF on xout in all). The squarer's
+   first stage took 51 ohm and the reference 24 ohm. C1 and C2 are now trimmed by the capacitance that
+   the extraction finds on their nodes (units of 21.35 um and 25.865 um), so that C1t and C2t keep
+   their values, and the bottom limiter has eighteen unit fingers (10.5 uA at tt). The negative
+   resistance at ss_cold is now 1699 ohm, with the worst sample at 1610 ohm (negres, extracted).
+
 Poly sidewall capacitance in no netlist
    The kit's res_high_po model holds only the area capacitance of a bar over field oxide, half at each
    end, and Magic's extraction gives nothing over a resistor body, so about 44 fF of sidewall

@@ -11,8 +11,10 @@ from devices import cap_mim, label, mosfet, place, res_high_po, tap_strip, via_s
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
 
-CAP_SIDE = 22.0
+CAP_SIDE = 38.1
 CAP_PITCH = CAP_SIDE + 0.84
+# the array grows down and to the left, so its top right corner stays beside the inverter
+CAP_ORIGIN = 44.84 - CAP_PITCH - CAP_SIDE
 BAR_LENGTH = 230.0
 BAR_COUNT = 20
 BAR_PITCH = 2.2
@@ -50,11 +52,12 @@ def main():
 
     # coupling capacitor, 2 x 2 units on one bottom plate
     unit = cap_mim(layout, CAP_SIDE)
-    plates = [place(top, unit, column * CAP_PITCH, row * CAP_PITCH) for row in range(2) for column in range(2)]
+    plates = [place(top, unit, CAP_ORIGIN + column * CAP_PITCH, CAP_ORIGIN + row * CAP_PITCH)
+              for row in range(2) for column in range(2)]
     first, last = pin(plates[0], "top", "met4"), pin(plates[3], "top", "met4")
     middle = CAP_SIDE / 2
     for row in range(2):
-        y = row * CAP_PITCH + middle
+        y = CAP_ORIGIN + row * CAP_PITCH + middle
         rect(top, "met4", first.left, y - 1.0, last.right, y + 1.0)
     rect(top, "met4", first.left + middle - 1.0, first.bottom, first.left + middle + 1.0, last.top)
 

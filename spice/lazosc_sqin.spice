@@ -5,10 +5,10 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only, minimum size
 
 * coupling capacitor, bottom plate on xin
-xcc1 gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 3.9 pF in four units, with rf the dominant pole of the self-bias loop
-xcc2 gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ same unit
-xcc3 gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ same unit
-xcc4 gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ same unit
+xcc1 gate in sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1 $ 11.6 pF in four units, with rf the dominant pole of the self-bias loop, large against the sidewall capacitance along rf so the loop keeps its phase margin
+xcc2 gate in sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1 $ same unit
+xcc3 gate in sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1 $ same unit
+xcc4 gate in sky130_fd_pr__cap_mim_m3_1 w=38.1 l=38.1 $ same unit
 
 * header and self-biased inverter
 xhead top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few mV of drop at the stage current
