@@ -166,6 +166,18 @@ Negative resistance lost to the extraction
    their values, and the bottom limiter has eighteen unit fingers (10.5 uA at tt). The negative
    resistance at ss_cold is now 1699 ohm, with the worst sample at 1610 ohm (negres, extracted).
 
+Squarer self-bias loop with the poly sidewalls
+   With the sidewall capacitance added along the squarer's 4.6 Mohm feedback resistor, the resistor
+   became a distributed line whose own delay sits near the loop's crossover, and the phase margin of
+   the first stage's self-bias loop fell from 69 degrees to 32 degrees at ss_cold (squarer_loop on the
+   extracted netlist). A capacitor from mid to the gate restored the margin but, multiplied by the
+   stage's gain, cost 280 ohm of negative resistance at ss_cold, so it was not kept. The crossover
+   follows the first-stage gain times the line capacitance over the coupling capacitance, so the
+   coupling capacitor is now three times larger (four units of 38.1 um, 11.6 pF). The margin is
+   64 degrees at ss_cold and 60 degrees at sf, 1.7 V, -20 C, and the negative resistance is unchanged
+   (1690 ohm at ss_cold), because the stage's input is resistive far above the coupling capacitor's
+   reactance.
+
 Poly sidewall capacitance in no netlist
    The kit's res_high_po model holds only the area capacitance of a bar over field oxide, half at each
    end, and Magic's extraction gives nothing over a resistor body, so about 44 fF of sidewall

@@ -241,15 +241,21 @@ items list.
      - The unit is w = 20 um, l = 2 um (four times the area), and the K device and the bottom limiter
        are built from its finger; the limiter has sixteen fingers to win back the current that the
        longer unit loses at ss_cold (case 38). neg_resistance_mismatch is judged at all three corners.
-       EXTRACTED_C1
+       C1 and C2 are trimmed by the capacitance that the extraction finds on xin and xout (0.22 pF and
+       1.06 pF, most of it Magic's top-plate term of the MIM arrays), so that C1t and C2t keep their
+       values.
      - neg_resistance_mismatch at tt, ss_cold and ff_hot on the extracted netlists
    * - 34
      - The kit's res_high_po model holds only the area capacitance of a bar, half at each end, and no
        sidewall part, which is about three times larger for a 0.35 um bar (about 40 fF for each Rf bar
        of 400 um). If the extraction misses it too, negres and duty read optimistic.
      - medium
-     - SIDEWALL_FIX
-     - SIDEWALL_COVER
+     - The extraction of a lone bar shows no body capacitance, so the configurations sign off on the
+       project's own netlist (``make extracted``): Magic's extraction with the perimeter capacitance of
+       Magic's own rules for poly over field (55.27 aF/um) added, half at each end of every bar. With
+       it the squarer's self-bias loop lost its margin, and the coupling capacitor is now three times
+       larger (Design notes, Squarer self-bias loop with the poly sidewalls).
+     - negres, duty, squarer_loop and every other bench on that netlist; tests of tools/sidewall.py
    * - 35
      - With the start-up kick device on vbn in place of vbp the reference never starts after en, but no
        settling row can fail by a figure, because the benches give no settle time at all. On a supply
@@ -280,9 +286,12 @@ items list.
        negative resistance there fell from 1614 ohm to 1566 ohm and the worst of 30 samples to
        1491 ohm.
      - high
-     - Sixteen limiter fingers (9.6 uA at tt) and a top limiter of w = 80 um. The limiter-current
-       sigma is 2.7% at tt, 3.2% at ss_cold and 2.4% at ff_hot, against 5.0%, 5.8% and 4.4% before
-       (ref_enable, 30 samples, schematic). The swing margin at ff_hot falls by 4 mV and stays open.
+     - More limiter fingers: sixteen on the schematic, and eighteen (10.5 uA at tt) once the extraction
+       of the three cells had taken a further 190 ohm at ss_cold, with the top limiter grown to keep
+       its ratio. The limiter-current sigma is 2.7% at tt, 3.2% at ss_cold and 2.4% at ff_hot, against
+       5.0%, 5.8% and 4.4% before (ref_enable, 30 samples, schematic). On the extracted netlists the
+       worst of 30 samples at ss_cold is 1602 ohm. The swing margin at ff_hot falls to 22 mV and stays
+       open.
      - neg_resistance_mismatch; ref_enable (iref_ua over 30 samples)
    * - 39
      - At fs, 1.9 V, 70 C the operating point of negres, noise and amp_loop fell into the
@@ -295,17 +304,22 @@ items list.
      - make crossings, every bench at every crossing with 30 samples where a row has them
    * - 40
      - At the crossings the swing margin is 40 mV at fs, 1.9 V, 70 C and under 0.1 V at two more
-       crossings, and the duty cycle at 50 mV with mismatch reaches 54.5% at fs, 1.9 V, 70 C.
+       crossings, and the duty cycle at 50 mV with mismatch reaches 54.5% at fs, 1.9 V, 70 C (schematic,
+       before the layout).
      - medium
-     - No change to the squarer: the duty row holds at every crossing. The swing margin stays open
-       with its three recorded attempts.
+     - No change for the duty cycle, which holds at every crossing. The swing margin stays open with
+       its three recorded attempts, and is under 0.1 V at five crossings after the corner closure
+       (Crossings).
      - make crossings (Crossings); swing_margin listed as open
    * - 41
      - The top limiter (l = 2 um) mirrors a diode of l = 8 um, so its ratio to the core current rests on
        two model bins, and mismatch could hand it control of the core.
      - medium
      - ref_loop prints top_ratio, held to 1.1 or more over 30 samples at each corner by a row of the
-       project's own (top_limiter_ratio). The worst over the crossings is 1.20 (sf, 1.7 V, -20 C).
+       project's own (top_limiter_ratio). The drawn reference showed that the ratio moves with the
+       finger width of the model bins (0.95 at ss_cold with the one-line schematic limiter), so the
+       schematics and benches now give every matched device finger by finger and the top limiter has
+       twelve fingers. The worst over the crossings is CROSS_TOP (sf, 1.7 V, -20 C).
      - top_limiter_ratio; make crossings
 
 Checked and found to hold

@@ -29,3 +29,13 @@ Attempt 3
 The row stays open at ff_hot. A further step needs the amplitude at ff_hot brought down, for example
 by an amplitude loop or a core current that does not rise with temperature, which changes the plan of
 the amplifier.
+
+After the corner closure
+   Not an attempt at this row. To hold the negative resistance at ss_cold on the extracted netlists,
+   the bottom limiter went to eighteen unit fingers (10.5 uA at tt) and the top limiter to twelve
+   fingers, and C1 and C2 were trimmed by their extracted capacitance. From the CI run
+   (``signoff run signoff/lazosc.toml``, extracted netlists with the squarer's buffer stage as a
+   schematic) the margin is 0.160 V at tt, 0.409 V at ss_cold and 0.022 V at ff_hot. At the crossings
+   (``make crossings``, schematic) it is under 0.1 V at ss, 1.7 V, 70 C (90 mV), ff, 1.7 V, 70 C
+   (37 mV), sf, 1.9 V, 70 C (78 mV), fs, 1.9 V, 70 C (27 mV) and tt with both passives low (33 mV).
+   The best figure at ff_hot stays the 27 mV of attempt 3.

@@ -28,37 +28,57 @@ sets the smallest frequency shift, and so the smallest adsorbed mass, that can b
 
 ## Results
 
-Figures of the schematic (hand-written SPICE with junction areas and estimated wire loads), from the run
-named under the table. No block is drawn yet, so no figure comes from an extracted layout.
+The amplifier, the reference and the squarer's first stage are drawn, and every bench simulates their
+extracted netlists: Magic's capacitance extraction with the sidewall capacitance of the poly resistor
+bars added (`make extracted`). The squarer's buffer stage (lazosc_sqbuf) is not drawn and stays a
+schematic with junction areas and estimated wire loads, and signoff marks a row "on the schematic"
+wherever its bench holds that stage, or the counter input buffer.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met |
-|---|---|---|---|---|---|
-| function_typical (10 us gate, count error) | -1 to 1 counts | -0.41 | | | yes |
-| count_error | -1 to 1 counts | -0.41 | 0.74 | -0.56 | yes |
-| startup_time | 150 us or less | 77.0 | 98.7 | 59.4 | yes |
-| supply_current | 50 uA or less | 12.1 | | | yes |
-| neg_resistance | 1500 ohm or more | 2132 | 1614 | 2764 | yes |
-| neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 1983 | | | yes |
-| amp_noise | 15 nV/rtHz or less | 8.28 | 7.83 | 8.58 | yes |
-| amp_bias_loop (phase margin) | 45 deg or more | 130.9 | 135.8 | 121.2 | yes |
-| duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 50.69 | 49.28 | 52.07 | yes |
-| duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 51.66 | 48.53 | 53.03 | yes |
-| squarer_bias_loop (phase margin) | 45 deg or more | 71.0 | 66.6 | 77.0 | yes |
-| ref_enable | 20 us or less | 1.10 | 1.37 | 0.92 | yes |
-| ref_enable_mismatch (worst of 30) | 20 us or less | 1.11 | | | yes |
-| ref_supply_ramp | 20 us or less | 8.31 | 9.12 | 7.63 | yes |
-| ref_loop_gain | 0.7 V/V or less | 0.332 | 0.340 | 0.329 | yes |
-| supply_pulling (stretch) | 200 ppm or less | 137.7 | 187.6 | 59.3 | yes |
-| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.197 | 0.412 | 0.027 | no, open |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
+|---|---|---|---|---|---|---|
+| function_typical (10 us gate, count error) | -1 to 1 counts | 0.62 | | | extracted, sqbuf schematic | yes |
+| count_error | -1 to 1 counts | 0.62 | -0.24 | -0.52 | extracted, sqbuf schematic | yes |
+| startup_time | 150 us or less | 68.2 | 82.0 | 64.0 | extracted, sqbuf schematic | yes |
+| supply_current | 50 uA or less | 13.9 | | | extracted, sqbuf schematic | yes |
+| neg_resistance | 1500 ohm or more | 2249 | 1690 | 2909 | extracted, sqbuf schematic | yes |
+| neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 2157 | 1602 | 2814 | extracted, sqbuf schematic | yes |
+| amp_noise | 15 nV/rtHz or less | 7.80 | 7.46 | 7.99 | extracted, sqbuf schematic | yes |
+| amp_bias_loop (phase margin) | 45 deg or more | 105.5 | 132.8 | 104.3 | extracted, sqbuf schematic | yes |
+| duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 49.56 | 49.28 | 50.80 | extracted, sqbuf schematic | yes |
+| duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 51.18 | 48.08 | 51.96 | extracted, sqbuf schematic | yes |
+| squarer_bias_loop (phase margin) | 45 deg or more | 65.6 | 64.3 | 69.1 | extracted, sqbuf schematic | yes |
+| ref_enable | 20 us or less | 2.28 | 2.88 | 1.87 | extracted | yes |
+| ref_enable_mismatch (worst of 30) | 20 us or less | 2.29 | | | extracted | yes |
+| ref_supply_ramp | 20 us or less | 9.79 | 10.73 | 9.05 | extracted | yes |
+| ref_loop_gain | 0.7 V/V or less | 0.333 | 0.340 | 0.331 | extracted | yes |
+| supply_pulling (stretch) | 200 ppm or less | 96.6 | 45.4 | 37.4 | extracted, sqbuf schematic | yes |
+| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.160 | 0.409 | 0.022 | extracted, sqbuf schematic | no, open |
+| ref_enable_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
+| ref_ramp_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
+| top_limiter_ratio (a row of the project, worst of 30) | 1.1 or more | 1.45 | 1.33 | 1.52 | extracted | yes |
 
-The channel oscillates at 3.7206 MHz at tt with 0.41 V peak at xin. The model, the counter bench, the
-reset test and the flow rows are not built yet and are open, as are the faults, the layouts and the
-datasheet.
+The channel oscillates at 3.7192 MHz at tt with 0.44 V peak at xin. The model, the counter bench, the
+reset test and the flow rows are not built yet and are open, as are two of the four planted faults and
+the datasheet.
 
-Every figure comes from one run of `signoff run signoff/lazosc.toml` (the CI run) at the three corners
-of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors and
-capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at the
-corners that each row names.
+Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run) at the three
+corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors
+and capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at
+the corners that each row names. The drawn cells are judged on their own by their configurations of
+kind analog, in the same CI run:
+
+| Cell | Area | Row on the cell alone (extracted) | tt | ss_cold | ff_hot | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|---|---|---|---|
+| lazosc_amp | 62,221 um2 | neg_resistance, ohm | 2249 | 1690 | 2909 | 0, 0 | match |
+| lazosc_ref | 6,381 um2 | ref_enable, us | 2.28 | 2.88 | 1.87 | 0, 0 | match |
+| lazosc_sqin | 25,109 um2 | duty_cycle (worst of three amplitudes), % | 49.56 | 49.28 | 50.80 | 0, 0 | match |
+
+In the analog configurations the other cells are their schematics. The pictures of the drawn cells
+are in `doc/layout/`, made by `make plots` from the built GDS. The crossings of the corners outside CI
+are in Crossings (`doc/crossings.rst`).
+
+The planted faults fault_reference_startup (start-up kick on vbn, caught by ref_enable_end with a
+ratio near 2e-6) and fault_feedback_via (feedback resistor open at xin, caught by LVS) are run by CI.
 
 Only SIGNOFF PASS is signed off. Until every row of the specification is built and met, the verdict is
 SIGNOFF OPEN, with every open item listed in `signoff/pending`.
@@ -66,29 +86,37 @@ SIGNOFF OPEN, with every open item listed in `signoff/pending`.
 ## Use
 
 The checks need `signoff`, the project's sign-off command, installed on the machine with ngspice 45,
-Icarus Verilog 13, Yosys and the sky130A PDK in `$PDK_ROOT`. Set up once and run the channel at the typical
-corner, which prints the count, its error and the oscillation frequency:
+Icarus Verilog 13, Yosys, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and the
+sky130A PDK in `$PDK_ROOT`. Draw and extract the cells, and run the channel at the typical corner,
+which prints the count, its error and the oscillation frequency:
 
-    make rtl
+    make rtl extracted
     make channel
 
-Run every check, as CI does (sign-off of each configuration in `signoff/`, the open items, then the
-measurement tests):
+Run every check, as CI does (sign-off of each configuration in `signoff/` side by side, the open
+items, then the measurement tests):
 
     make check
 
-While designing, one bench runs at one corner with `make sim BENCH=negres CORNER=ss_cold`.
+While designing, one bench runs at one corner with `make sim BENCH=negres CORNER=ss_cold`. Outside
+CI, `make crossings` runs the block benches at the crossings of the corners, on the schematic and on
+the extracted netlists, and `python3 crossings/report.py` writes their tables into
+`doc/crossings.rst`. `make device-cells` checks each device of the drawing functions alone in DRC and
+LVS.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
+| `layout/` | klayout.db drawing of the three drawn cells, the device-drawing functions that they share, the device test cells, and the picture script |
 | `rtl/` | `lazosc_counter` and its cosimulation wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks, one a bench, the sensor model and the counter input buffer |
-| `tools/` | Measurements of the transient benches, with their tests in `tests/` |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review, design notes and recorded attempts |
+| `benches/` | ngspice decks, one a bench, the sensor model, the counter input buffer and the limiter load of the reference |
+| `tools/` | Measurements of the transient benches and the sidewall addition to the extraction, with their tests in `tests/` |
+| `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
+| `signoff/` | Sign-off configurations, the locked limits and the open items |
+| `crossings/` | Configuration of the crossings run outside CI, and the script that writes its tables |
+| `doc/` | Design review, design notes, crossings, recorded attempts and layout pictures |
 
 ## Counter port
 
