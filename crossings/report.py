@@ -18,7 +18,13 @@ that the specification's ranges allow, defined in crossings/lazosc.toml and run 
 ``make crossings``, which calls ``signoff sim crossings/lazosc.toml`` with the block benches negres,
 noise, amp_loop, duty, squarer_loop, ref_enable, ref_ramp, ref_loop and channel, once with
 ``--schematic`` and once on the extracted netlists. Mismatch rows run their 30 samples at every
-crossing. Passives are typical except where the name says otherwise.
+crossing. Passives are typical except where the name says otherwise. In the extracted run the
+amplifier, the reference and the squarer's first stage are extracted and the squarer's buffer stage is
+its schematic, which is why signoff writes "on the schematic" beside rows whose bench holds it.
+
+The only row missed at a crossing is the project's swing margin, which is open with its recorded
+attempts. Every other row, mismatch rows with their 30 samples included, is met at every crossing on
+both netlists.
 
 .. list-table::
    :header-rows: 1

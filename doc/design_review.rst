@@ -308,7 +308,8 @@ items list.
        before the layout).
      - medium
      - No change for the duty cycle, which holds at every crossing. The swing margin stays open with
-       its three recorded attempts, and is under 0.1 V at five crossings after the corner closure
+       its three recorded attempts, and is under 0.1 V at five crossings on the schematic and three on
+       the extracted netlists after the corner closure
        (Crossings).
      - make crossings (Crossings); swing_margin listed as open
    * - 41
@@ -319,7 +320,8 @@ items list.
        project's own (top_limiter_ratio). The drawn reference showed that the ratio moves with the
        finger width of the model bins (0.95 at ss_cold with the one-line schematic limiter), so the
        schematics and benches now give every matched device finger by finger and the top limiter has
-       twelve fingers. The worst over the crossings is CROSS_TOP (sf, 1.7 V, -20 C).
+       twelve fingers. The worst over the crossings is 1.29 on the schematic and 1.31 extracted
+       (sf, 1.7 V, -20 C).
      - top_limiter_ratio; make crossings
 
 Checked and found to hold

@@ -38,4 +38,6 @@ After the corner closure
    schematic) the margin is 0.160 V at tt, 0.409 V at ss_cold and 0.022 V at ff_hot. At the crossings
    (``make crossings``, schematic) it is under 0.1 V at ss, 1.7 V, 70 C (90 mV), ff, 1.7 V, 70 C
    (37 mV), sf, 1.9 V, 70 C (78 mV), fs, 1.9 V, 70 C (27 mV) and tt with both passives low (33 mV).
+   On the extracted netlists it is under 0.1 V at three crossings: ff, 1.7 V, 70 C (58 mV), fs, 1.9 V,
+   70 C (42 mV) and tt with both passives low (65 mV).
    The best figure at ff_hot stays the 27 mV of attempt 3.
