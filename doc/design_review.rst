@@ -280,7 +280,8 @@ items list.
      - low
      - The configurations run side by side (``make -k -j 4 signoff``), and the faults sit on short
        benches (ref_enable, and lvs of the amplifier).
-     - CI_TIME
+     - the CI run (.ci/run on a fresh clone): 12 min 6 s on 8 cores, with the four configurations side
+       by side
    * - 38
      - With the unit at l = 2 um the reference gives 2.8% less current at ss_cold, so the nominal
        negative resistance there fell from 1614 ohm to 1566 ohm and the worst of 30 samples to
