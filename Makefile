@@ -7,7 +7,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim channel signoff pending test check clean layout extracted device-cells plots crossings
+.PHONY: all rtl sim channel signoff pending test check clean layout extracted device-cells plots crossings records flow curves
 
 all: rtl
 
@@ -80,6 +80,28 @@ crossings: rtl extracted
 		--out build/crossings/schematic
 	-$(SIGNOFF) sim crossings/lazosc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 		--out build/crossings/extracted
+
+# the counter through the kit's stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
+
+# the datasheet's curves and its disabled current: bench runs on the extracted netlists, then the pictures; the channel
+# misses the open swing margin at ff_hot, so its exit status is not taken
+CURVE_CORNERS := tt,ss_cold,ff_hot
+
+curves: rtl extracted
+	-$(SIGNOFF) sim datasheet/lazosc.toml channel --corner $(CURVE_CORNERS) -j $(JOBS) --out build/curves/channel
+	$(SIGNOFF) sim datasheet/lazosc.toml negres_sweep --corner $(CURVE_CORNERS) -j $(JOBS) --out build/curves/negres_sweep
+	$(SIGNOFF) sim datasheet/lazosc.toml disabled --corner $(CURVE_CORNERS) -j $(JOBS) --out build/curves/disabled
+	$(SIGNOFF) sim datasheet/lazosc.toml duty --corner $(CURVE_CORNERS) --samples 0 -j $(JOBS) \
+		--at vin_peak=0.05,0.075,0.11,0.16,0.24,0.36,0.54,0.8 --out build/curves/duty
+	$(PYTHON) datasheet/plots.py --negres build/curves/negres_sweep --duty build/curves/duty \
+		--startup build/curves/channel --lm-sweep build/records/lm_sweep.csv
+
+# long records on the real-number model, outside CI: the model bench at tt sets its parameters
+records: rtl extracted
+	$(SIGNOFF) sim signoff/lazosc.toml model --corner tt --out build/records/bench
+	$(PYTHON) tools/records.py build/records/bench/spec/model/tt build/records doc/records.rst
 
 clean:
 	rm -rf build

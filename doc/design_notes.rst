@@ -216,3 +216,38 @@ Stale running flag at the start of a gate
 Serial output undefined after reset
    sdo took its value from a bit index that is only defined once cs_n has been high, so it read as
    unknown in Icarus after reset. sdo is held low while cs_n is high.
+
+Serial bit index unknown on the first read
+   With rst_n held low and cs_n high from time zero, and no edge on either, the bit index was never
+   cleared, because its clear was the edge of ``cs_n | ~rst_n``. Every sdo bit of the first read after
+   reset was unknown in Icarus (21 unknown outputs in the reset test). The index is now cleared by a
+   clk_ref register that is set while the reset is asserted and otherwise follows the synchronised
+   cs_n, so it lifts by the third clk_ref edge after cs_n falls, inside the 4 cycles that sclk waits.
+
+Model
+-----
+
+Enable edge read twice in the same time step
+   The first model kept the time of the en edge in a block of its own. Where the oscillator's block
+   woke first on that edge it read the old time, skipped the settling wait and grew from zero for
+   ever, so a model enabled more than the settling time after time zero gave no edge. The counter
+   bench found it. The oscillator's block now takes the time itself after it wakes on en.
+
+Edges after the end of the cycle
+   The squarer's delay, about 150 ns with the inversion counted in, is more than half a period, so the
+   falling edge fell after the end of the cycle, the wait to the next cycle became negative and Icarus
+   waited for ever. Both edges are now placed modulo the period, in time order, and every wait is made
+   against an absolute time and skipped when that time has passed.
+
+Parameter values rejected by iverilog
+   iverilog rejects a value such as ``np.float64(6.1e-12)`` given with -P, reports an error and still
+   writes the program, which then ran with a mix of given and default values and hung. The bench now
+   writes plain floats, fails on any error in the compiler's output, and the testbench stops itself
+   after 100 ms of simulated time.
+
+Frequency read from rising edges alone
+   The squarer's self-bias settles with a 50 us time constant, and its trip point drifts across the
+   first tens of microseconds of the transistor oscillation. Rising-edge timing then moved by up to
+   500 ppm between 10 us windows while the mean of the rising and falling edge frequencies moved by
+   under 100 ppm. The transistor frequency is taken as that mean, because a drifting trip point moves
+   the two kinds of edge in opposite directions.

@@ -6,7 +6,8 @@ specification, and a second reading of the plan added cases 13 to 16. A reading 
 amplifier, counter and benches added cases 17 to 23, and a review of the amended amplifier budget
 (9 uA core, C2t at four times C1t) added cases 24 to 32. A reading of the plan's layout, model and
 fault sections with the built netlists added cases 33 to 37, and the closure of corners and
-mismatch added cases 38 to 41. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+mismatch added cases 38 to 41. Case 42 was found in a reading of the counter's reset behaviour
+against the reset test. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
 schematic netlist.
 Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
 row or test that covers it. Where the part is not built yet, the case is carried on the open
@@ -33,7 +34,7 @@ items list.
        leads by 19 degrees, which shifts the frequency with amplitude.
      - medium
      - At least 100 pF per rail, about a tenth of UT / I (140 pF at the 9 uA core).
-     - negres; model_agreement (not built yet)
+     - negres; model_agreement
    * - 3
      - The amplitude formula left out C0 and assumed square-wave current, so xout clips on the virtual
        rails at ff_hot and the amplitude follows vdd.
@@ -48,7 +49,7 @@ items list.
      - The model solves the full network at gm_crit with large-signal admittances, every frequency deck
        limits the step to 0.5 ns, the transistor frequency is taken after the amplitude settles, and CL
        is known to 40 fF.
-     - model_agreement (not built yet); 0.5 ns step in channel and pulling
+     - model_agreement; 0.5 ns step in channel and pulling
    * - 5
      - Start-up relied on a simulator kick and left out the bias settling through Rf into C1t (25 us at
        ss_cold), so 150 us is missed at 1.3 kohm.
@@ -80,25 +81,25 @@ items list.
      - high
      - Both edge counters are cleared asynchronously at start and released through their synchronisers,
        and the result is latched on the acknowledgement or after 8 clk_ref cycles with no_clock set.
-     - counter bench cases with osc_clk stopped and absent (not built yet)
+     - counter bench cases absent, stopped_high and stopped_in_gate (counter_checks)
    * - 10
      - sdo picking bits of the live latch mixes two results when a gate ends during a read (0x121FF
        becoming 0x12200 reads as 0x12100).
      - medium
      - cs_n is synchronised into clk_ref and the latch is copied to a shadow register when it falls.
-     - counter bench read during a gate end (not built yet)
+     - counter bench case read_at_gate_end (counter_checks)
    * - 11
      - A falling-edge counter fed by the rising-edge synchroniser returns the right counts for whole
        values of f T, so the planted counter fault could not fail.
      - high
      - The counter bench adds gates whose f T has a fraction, swept over input phase, and the fault is
        aimed at counter_checks.
-     - counter_checks (not built yet)
+     - counter_checks (the fraction cases, 72 gates), fault_counter_edge in CI
    * - 12
      - Two saturating 18-bit counters never sum to 2^19 - 1, and wrapping ones overflow silently.
      - low
      - overflow is set from either counter's carry and the sum saturates.
-     - counter bench case at 5 MHz with the longest gate (not built yet)
+     - counter bench cases overflow_5mhz_65535cycles and after_overflow (counter_checks)
    * - 13
      - A noise bench that drives current into the motional port and refers the output to xin includes the
        drive's own path through C2t and reads two thirds of the true input noise, so 22 nV/rtHz passes.
@@ -119,13 +120,13 @@ items list.
      - high
      - Each result is latched as soon as the end of the gate is acknowledged or times out, whatever cs_n
        does. The shadow register protects the read in progress, and busy stays high until the latch.
-     - counter RTL; counter bench case (not built yet)
+     - counter bench case start_cs_low (counter_checks)
    * - 16
      - A cs_n high pulse shorter than a clk_ref period can miss the synchroniser, so the next read
        returns the previous result.
      - medium
      - cs_n must stay high for at least 4 clk_ref cycles between reads (counter port table of the overview).
-     - counter bench back-to-back reads at that minimum (not built yet)
+     - counter bench case back_to_back, three reads with cs_n high for exactly 4 cycles (counter_checks)
 
    * - 17
      - The start-up time was taken against the mean amplitude of the 10 us before the gate, while the
@@ -147,24 +148,25 @@ items list.
      - medium
      - The gate opens only once both edge counters run, and a heartbeat from each edge domain sets
        no_clock when it stays still for 4 clk_ref cycles inside the gate.
-     - counter bench cases with a late clock and a paused clock (not built yet)
+     - counter bench cases late_4us, late_12us, pause_1us and pause_8us (counter_checks)
    * - 20
      - sdo comes from a bit index that is undefined until cs_n has been high, so it reads as unknown
        after reset in Icarus.
      - medium
-     - sdo is held low while cs_n is high.
-     - reset test (not built yet)
+     - sdo is held low while cs_n is high, and the bit index is cleared from a clk_ref register
+       (case 42).
+     - reset test (counter_reset)
    * - 21
      - A start pulse shorter than a clk_ref period can fall between two clk_ref edges and be lost.
      - low
      - start must stay high for at least 2 clk_ref cycles (counter port table of the overview).
-     - counter bench (not built yet)
+     - counter bench, every case starts with a 3-cycle start pulse (counter_checks)
    * - 22
      - ready still shows the previous result for a few clk_ref cycles after start, until the start is
        accepted, so a host that polls ready at once reads an old result.
      - low
      - The host waits for busy before it watches ready (counter port table of the overview).
-     - counter bench (not built yet)
+     - counter bench, every case waits for busy before ready (counter_checks)
    * - 23
      - A settle flag that never falls leaves the amplifier shorted, yet the settling rows of the
        reference would still pass on the current alone.
@@ -186,6 +188,15 @@ items list.
      - ref_loop prints the ratio, which a row of the project's own holds to 1.1 or more over mismatch
        at every corner, and the crossings were run too (case 41).
      - top_limiter_ratio; make crossings
+   * - 42
+     - With rst_n held low and cs_n high from time zero, and no edge on either, the serial bit index is
+       never cleared, because its clear is the edge of ``cs_n | ~rst_n``. The first read after reset
+       gives unknown sdo bits in Icarus.
+     - medium
+     - The bit index is cleared by a clk_ref register that is set while the reset is asserted and
+       otherwise follows the synchronised cs_n. The reset test gave 21 unknown outputs (every sdo bit of
+       the read) before the change and none after it.
+     - reset test (counter_reset)
    * - 26
      - With C2t at four times C1t, a load at xin costs 2.9 times more negative resistance than in the
        plan, so the squarer alone may take about 290 ohm.
@@ -205,7 +216,7 @@ items list.
      - low
      - No change. The negative-resistance and noise rows are simulated with the real bypass and hold at
        every corner. The frequency shift with amplitude belongs to the model.
-     - negres, noise; model_agreement (not built yet)
+     - negres, noise; model_agreement
    * - 29
      - The channel supply current looked lower than the sum of the blocks, as if a supply were missed.
      - low
@@ -219,18 +230,18 @@ items list.
      - medium
      - The gate opens only once both edge counters run, and a heartbeat sets no_clock on a pause (case
        19).
-     - counter bench cases (not built yet)
+     - counter bench cases late_4us and late_12us (counter_checks)
    * - 31
      - A start with gate_cycles of 0 never raises busy, so a host that waits for busy hangs.
      - low
      - The port table says so. The host never starts with gate_cycles of 0.
-     - counter bench case with gate_cycles of 0 (not built yet)
+     - counter bench cases zero_before and zero_cycles (counter_checks)
    * - 32
      - With C2t at four times C1t the frequency moves by about 2.9 ppm per fF at xin, so 70 fF of
        supply-dependent capacitance spends the 200 ppm of the pulling row.
      - low
      - No change yet. The pulling row is 138 ppm at tt, and the model will take C1t from extraction.
-     - pulling (supply_pulling, stretch); model_agreement (not built yet)
+     - pulling (supply_pulling, stretch); model_agreement
 
    * - 33
      - The worst of 30 mismatch samples at ss_cold gives 1470 ohm of negative resistance on the
@@ -270,10 +281,13 @@ items list.
      - A bottom limiter mirrored 1:1 stops the oscillator, so the model's figures would fail only by
        giving no value.
      - high, for the fault
-     - The model bench is to print the model's own small-signal negative resistance from its block-run
-       parameters, held to 1.5 kohm by a row of the project's own, and the limiter-ratio fault is to
-       be aimed at it.
-     - fault_limiter_ratio (the model is not built yet; listed as open)
+     - The model bench prints the model's own small-signal negative resistance at 3.6 MHz from its
+       block-run parameters (2251 ohm, 1691 ohm and 2913 ohm at tt, ss_cold and ff_hot), held to
+       1.5 kohm by a row of the project's own (model_neg_resistance), and the limiter-ratio fault is
+       aimed at it. With one limiter finger in place of eighteen, in the schematic and the layout
+       alike, the row reads 110 ohm at tt, the model does not oscillate, and the bench still ends
+       without error.
+     - fault_limiter_ratio in CI
    * - 37
      - A fault reruns its row at every corner, and the drawn cells add DRC, LVS, extraction and corner
        runs, so CI run one configuration after another would reach 30 to 40 minutes.

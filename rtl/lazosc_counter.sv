@@ -262,17 +262,23 @@ module lazosc_counter (
     // serial read from a shadow copy, taken when cs_n falls
     logic [FRAME_WIDTH-1:0] shadow;
     logic [4:0]             bit_index;
-    logic                   index_reset;
+    logic                   index_clear;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n)     shadow <= '0;
         else if (cs_fall) shadow <= {no_clock, overflow, result};
     end
 
-    assign index_reset = cs_n | ~rst_n;
+    // clear the bit index from a register, not from cs_n, so that a cs_n held high
+    // since power-up clears it without an edge; the clear lifts by the third clk_ref
+    // edge after cs_n falls, inside the 4 cycles that sclk waits
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) index_clear <= 1'b1;
+        else          index_clear <= cs_sync[1];
+    end
 
-    always_ff @(negedge sclk or posedge index_reset) begin
-        if (index_reset)                         bit_index <= '0;
+    always_ff @(negedge sclk or posedge index_clear) begin
+        if (index_clear)                         bit_index <= '0;
         else if (bit_index != 5'(FRAME_WIDTH - 1)) bit_index <= bit_index + 5'd1;
     end
 

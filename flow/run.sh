@@ -1,0 +1,23 @@
+#!/bin/sh
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit root}"
+export TMPDIR=/tmp
+
+if [ "$#" -eq 0 ]; then
+    set -- finish
+fi
+
+# make runs from the build folder, since some steps drop files in their
+# working directory
+mkdir -p "$work"
+cd "$work"
+make -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" \
+    NUM_CORES=2 \
+    "$@"

@@ -1,0 +1,2 @@
+current_design lazosc_counter
+set_timing_derate -early 0.9500

@@ -1,0 +1,3 @@
+current_design lazosc_counter
+set_timing_derate -early 0.95x
+set_timing_derate -late 1.0500

@@ -56,10 +56,20 @@ wherever its bench holds that stage, or the counter input buffer.
 | ref_enable_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | ref_ramp_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | top_limiter_ratio (a row of the project, worst of 30) | 1.1 or more | 1.45 | 1.33 | 1.52 | extracted | yes |
+| model_lm_step (shift of the 10 ms count for 1% of Lm) | -0.51% to -0.49% | -0.4947 | -0.4957 | -0.4966 | model, from extracted block runs | yes |
+| model_agreement (model against transistors) | 300 ppm or less | 19.3 | 21.6 | 92.2 | model and extracted | yes |
+| model_neg_resistance (a row of the project, the model's own at 3.6 MHz) | 1500 ohm or more | 2251 | 1691 | 2913 | model, from extracted block runs | yes |
+| counter_1ms, counter_10ms, counter_50ms (exact 3.6 MHz) | 7,200, 72,000, 360,000, each within 1 | 7200, 72000, 360000 | | | Icarus | yes |
+| counter_checks (self-checks that failed) | 0 | 0 of 1329 | | | Icarus | yes |
+| counter_reset (outputs unknown after reset) | 0 | 0 | | | Icarus | yes |
+| flow_setup, flow_hold (worst of slow and fast, 5% derate) | 0 ns or more | 25.03, 0.114 | | | routed counter | yes |
+| flow_routing, flow_derate | 0 markers, 5% or more | 0, 5 | | | routed counter | yes |
 
-The channel oscillates at 3.7192 MHz at tt with 0.44 V peak at xin. The model, the counter bench, the
-reset test and the flow rows are not built yet and are open, as are two of the four planted faults and
-the datasheet.
+The channel oscillates at 3.7192 MHz at tt with 0.44 V peak at xin. The real-number model gives
+3,719,098 Hz at tt against 3,719,170 Hz for the transistor oscillation of the same network. The logic
+rows are judged at one corner, because no process corner bears on a logic simulation, and the flow
+times the routed counter at its own slow and fast Liberty corners (ss, 1.60 V, -40 C and ff, 1.95 V,
+-40 C, the kit's files nearest the IP's range).
 
 Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run) at the three
 corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors
@@ -77,17 +87,22 @@ In the analog configurations the other cells are their schematics. The pictures 
 are in `doc/layout/`, made by `make plots` from the built GDS. The crossings of the corners outside CI
 are in Crossings (`doc/crossings.rst`).
 
-The planted faults fault_reference_startup (start-up kick on vbn, caught by ref_enable_end with a
-ratio near 2e-6) and fault_feedback_via (feedback resistor open at xin, caught by LVS) are run by CI.
+CI runs the four planted faults: fault_reference_startup (start-up kick on vbn, caught by
+ref_enable_end with a ratio near 2e-6), fault_feedback_via (feedback resistor open at xin, caught by
+LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resistance at about
+110 ohm) and fault_counter_edge (falling-edge counter fed by the rising-edge synchroniser, caught by
+counter_checks through the gates whose f T has a fraction).
 
-Only SIGNOFF PASS is signed off. Until every row of the specification is built and met, the verdict is
-SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+Only SIGNOFF PASS is signed off. Every row of the specification is now built. The project's own
+swing_margin row is missed at ff_hot and stays open in `signoff/pending` with its three recorded
+attempts, so the verdict is SIGNOFF OPEN.
 
 ## Use
 
 The checks need `signoff`, the project's sign-off command, installed on the machine with ngspice 45,
-Icarus Verilog 13, Yosys, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and the
-sky130A PDK in `$PDK_ROOT`. Draw and extract the cells, and run the channel at the typical corner,
+Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen,
+KLayout with its Python module in `$PYTHON_EXE`, and the sky130A PDK in `$PDK_ROOT`. The curves need
+matplotlib. Draw and extract the cells, and run the channel at the typical corner,
 which prints the count, its error and the oscillation frequency:
 
     make rtl extracted
@@ -99,6 +114,9 @@ items, then the measurement tests):
     make check
 
 While designing, one bench runs at one corner with `make sim BENCH=negres CORNER=ss_cold`. Outside
+CI, `make flow` runs the counter through the kit's stock OpenROAD flow into `build/flow`,
+`make records` runs the real-number model through an Lm sweep and a supply step (Model records,
+`doc/records.rst`), and `make curves` makes the datasheet's curves (Datasheet, `doc/datasheet.rst`). Outside
 CI, `make crossings` runs the block benches at the crossings of the corners, on the schematic and on
 the extracted netlists, and `python3 crossings/report.py` writes their tables into
 `doc/crossings.rst`. `make device-cells` checks each device of the drawing functions alone in DRC and
@@ -110,13 +128,15 @@ LVS.
 |---|---|
 | `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
 | `layout/` | klayout.db drawing of the three drawn cells, the device-drawing functions that they share, the device test cells, and the picture script |
-| `rtl/` | `lazosc_counter` and its cosimulation wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks, one a bench, the sensor model, the counter input buffer and the limiter load of the reference |
-| `tools/` | Measurements of the transient benches and the sidewall addition to the extraction, with their tests in `tests/` |
+| `rtl/` | `lazosc_counter`, its cosimulation wrapper for ngspice's d_cosim, and `lazosc_model`, the real-number model of sensor, oscillator and squarer |
+| `benches/` | ngspice decks, one a bench, the sensor model, the counter input buffer and the limiter load of the reference; Icarus testbenches of the counter, the reset test and the model, with their scripts |
+| `tools/` | Measurements of the transient benches, the model bench, the model records and the sidewall addition to the extraction, with their tests in `tests/` |
+| `flow/` | OpenROAD flow settings, constraints and hooks of the counter, its script and bench, and the report parser |
+| `datasheet/` | Benches and plot script of the datasheet's curves |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `crossings/` | Configuration of the crossings run outside CI, and the script that writes its tables |
-| `doc/` | Design review, design notes, crossings, recorded attempts and layout pictures |
+| `doc/` | Datasheet, design review, design notes, crossings, model records, recorded attempts, layout pictures and curves |
 
 ## Counter port
 
