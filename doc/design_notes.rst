@@ -251,3 +251,14 @@ Frequency read from rising edges alone
    500 ppm between 10 us windows while the mean of the rising and falling edge frequencies moved by
    under 100 ppm. The transistor frequency is taken as that mean, because a drifting trip point moves
    the two kinds of edge in opposite directions.
+
+Flow
+----
+
+Flow steps out of order under a calling make
+   In CI the flow bench runs under ``make -k -j 4 signoff``, whose -j and -k reach the flow's own make
+   through MAKEFLAGS. The flow's steps then ran side by side, a step's side output such as
+   2_1_floorplan.sdc had no rule of its own, and the flow stopped after the floorplan, so the bench
+   gave no figure. flow/run.sh now drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow's
+   make. Under ``MAKEFLAGS="-k -j4"`` the old script stopped in the same way in a copy of the tree,
+   and the new one gives the same figures as a run alone.

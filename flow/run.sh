@@ -13,10 +13,12 @@ if [ "$#" -eq 0 ]; then
 fi
 
 # make runs from the build folder, since some steps drop files in their
-# working directory
+# working directory. The flow runs its steps in order: a -j or -k from a calling
+# make reaches it through MAKEFLAGS and loses the side outputs of a step, such
+# as 2_1_floorplan.sdc, so those flags are dropped.
 mkdir -p "$work"
 cd "$work"
-make -f "$FLOW_HOME/Makefile" \
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     NUM_CORES=2 \
