@@ -252,7 +252,10 @@ low). The netlist column says what was simulated. "Extracted" means the extracte
 lazosc_amp, lazosc_ref and lazosc_sqin (Magic's capacitance extraction with the poly sidewall
 capacitance added, ``make extracted``), with lazosc_sqbuf and the counter input buffer as schematics
 where a bench holds them. "Model" means the real-number model with parameters from the same corner's
-block runs on those netlists.
+block runs on those netlists. Three lines are not rows of the specification and are not in the CI
+run's table: the oscillation frequency, the amplitude and the supply current at ss_cold and ff_hot
+come from the channel bench run by ``make curves`` (the same deck and netlists, ``signoff sim
+datasheet/lazosc.toml channel``), and the current with en low from that target's disabled bench.
 
 .. list-table::
    :header-rows: 1
@@ -275,13 +278,13 @@ block runs on those netlists.
      - 3.7192
      - 3.7119
      - 3.7260
-     - extracted, channel
+     - extracted, channel (make curves)
    * - Amplitude at xin (V peak)
      -
      - 0.44
      - 0.27
      - 0.55
-     - extracted, channel
+     - extracted, channel (make curves)
    * - Start-up, en to 90% of the final amplitude (us)
      - 150 or less
      - 68.2
@@ -293,13 +296,13 @@ block runs on those netlists.
      - 13.9
      - 9.6
      - 18.6
-     - extracted, channel
+     - extracted, channel (ss_cold and ff_hot: make curves)
    * - Supply current with en low (nA)
      -
      - 0.64
      - 0.07
      - 57
-     - extracted, disabled (outside CI)
+     - extracted, disabled (make curves)
    * - Negative resistance at 3.6 MHz (ohm)
      - 1500 or more
      - 2249
@@ -541,8 +544,9 @@ in a core of 138 um by 136 um with 968 instances (156 flip-flops) besides fill.
 Main curves
 -----------
 
-The curves are made by ``make curves`` (the plot script is ``datasheet/plots.py``) from
-``signoff sim`` runs on the extracted netlists, at the three corners.
+The curves were made by the commands that ``make curves`` holds: ``signoff sim`` runs of the benches
+negres_sweep, duty (eight amplitudes) and channel on the extracted netlists at the three corners, then
+the plot script ``datasheet/plots.py``. The count against Lm comes from ``make records``.
 
 .. figure:: datasheet/negres_sweep.png
 
@@ -572,7 +576,8 @@ vdd, so that an Lm step or a supply step can be applied during a run. It solves 
 above for the frequency and the settled amplitude, grows the envelope cycle by cycle with the growth
 constant 2 Lm / (Rneg - Rm) after a settling time, and places each edge of osc_clk where the sine
 crosses the squarer's trip level, late by the squarer's delay. Every edge time follows from these
-equations, so a 10 ms gate takes about 2 s in Icarus and a 50 ms gate about 10 s.
+equations and no time step is taken, so a 50 ms gate with the counter takes about 17 s of CPU time in
+Icarus 13 (two such gates of model_tb with the tt parameters took 34 s).
 
 .. list-table:: Model parameters
    :header-rows: 1

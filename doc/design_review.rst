@@ -285,8 +285,8 @@ items list.
        block-run parameters (2251 ohm, 1691 ohm and 2913 ohm at tt, ss_cold and ff_hot), held to
        1.5 kohm by a row of the project's own (model_neg_resistance), and the limiter-ratio fault is
        aimed at it. With one limiter finger in place of eighteen, in the schematic and the layout
-       alike, the row reads 110 ohm at tt, the model does not oscillate, and the bench still ends
-       without error.
+       alike, the row reads 66.6 ohm to 169.1 ohm over the corners in the CI run, the model does not
+       oscillate, and the bench still ends without error.
      - fault_limiter_ratio in CI
    * - 37
      - A fault reruns its row at every corner, and the drawn cells add DRC, LVS, extraction and corner
@@ -294,8 +294,8 @@ items list.
      - low
      - The configurations run side by side (``make -k -j 4 signoff``), and the faults sit on short
        benches (ref_enable, and lvs of the amplifier).
-     - the CI run (.ci/run on a fresh clone): 12 min 6 s on 8 cores, with the four configurations side
-       by side
+     - the CI run (.ci/run on a fresh clone): 24 min 58 s on 8 cores, with the four configurations side
+       by side, the model bench at three corners, the flow and the four faults
    * - 38
      - With the unit at l = 2 um the reference gives 2.8% less current at ss_cold, so the nominal
        negative resistance there fell from 1614 ohm to 1566 ohm and the worst of 30 samples to

@@ -71,7 +71,8 @@ rows are judged at one corner, because no process corner bears on a logic simula
 times the routed counter at its own slow and fast Liberty corners (ss, 1.60 V, -40 C and ff, 1.95 V,
 -40 C, the kit's files nearest the IP's range).
 
-Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run) at the three
+Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run, `.ci/run` on a
+fresh clone with an empty HOME: 24 min 58 s on 8 cores, 64 passed, 0 failed) at the three
 corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors
 and capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at
 the corners that each row names. The drawn cells are judged on their own by their configurations of
@@ -89,9 +90,10 @@ are in Crossings (`doc/crossings.rst`).
 
 CI runs the four planted faults: fault_reference_startup (start-up kick on vbn, caught by
 ref_enable_end with a ratio near 2e-6), fault_feedback_via (feedback resistor open at xin, caught by
-LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resistance at about
-110 ohm) and fault_counter_edge (falling-edge counter fed by the rising-edge synchroniser, caught by
-counter_checks through the gates whose f T has a fraction).
+LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resistance at 66.6 ohm to
+169.1 ohm over the corners) and fault_counter_edge (falling-edge counter fed by the rising-edge
+synchroniser, caught by counter_checks with 36 failed checks, through the gates whose f T has a
+fraction).
 
 Only SIGNOFF PASS is signed off. Every row of the specification is now built. The project's own
 swing_margin row is missed at ff_hot and stays open in `signoff/pending` with its three recorded
