@@ -245,6 +245,17 @@ Parameter values rejected by iverilog
    writes plain floats, fails on any error in the compiler's output, and the testbench stops itself
    after 100 ms of simulated time.
 
+Impedances lost between the two AC runs
+   The small-signal deck printed the four impedances after its second AC run, and the first run's
+   vectors were gone with its plot, so the bench found no z11. Each pair is now printed right after
+   the run that makes it.
+
+Transistor oscillation too short
+   Started by a current held in Lm, the oscillation overshoots by about a quarter and decays back
+   with a time constant of about 11 us, so after 40 us it had not yet stayed within 2% of its final
+   amplitude for 10 us and the bench gave no figure. The run is now 70 us long. At ss_cold, the
+   slowest corner, the envelope settles at 46 us, which leaves 24 us for the frequency.
+
 Frequency read from rising edges alone
    The squarer's self-bias settles with a 50 us time constant, and its trip point drifts across the
    first tens of microseconds of the transistor oscillation. Rising-edge timing then moved by up to

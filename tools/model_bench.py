@@ -13,7 +13,7 @@ import lazosc_measure as measure  # noqa: E402
 import model_params as params  # noqa: E402
 from channel_post import detrended_envelope  # noqa: E402
 
-ROOT = os.getcwd()
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 C0 = 2e-12
 F_GUESS = 3.72e6
 SUPPLY_STEP = 0.05
@@ -248,8 +248,9 @@ def model_options(small, points, trip, delay, vdd):
     return values
 
 
-def run_model(folder, values):
-    binary = os.path.join(folder, "model.vvp")
+def run_model(folder, values, plusargs=(), timeout=600):
+    """Compile the model testbench with these parameters and run it; its output is returned."""
+    binary = os.path.abspath(os.path.join(folder, "model.vvp"))
     options = [f"-Pmodel_tb.{name}={float(value)!r}" for name, value in values.items()]
     compile_command = ["iverilog", "-g2012", "-o", binary, *options,
                        os.path.join(ROOT, "rtl/lazosc_model.sv"), os.path.join(ROOT, "rtl/lazosc_counter.sv"),
@@ -261,7 +262,8 @@ def run_model(folder, values):
     if compiled.returncode != 0 or "error" in (compiled.stdout + compiled.stderr).lower():
         raise RuntimeError("the model does not compile; see model_compile.log")
     with open(os.path.join(folder, "model.log"), "w") as log:
-        ran = subprocess.run(["vvp", "-n", binary], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=600)
+        ran = subprocess.run(["vvp", "-n", binary, *plusargs], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                             timeout=timeout)
     with open(os.path.join(folder, "model.log")) as handle:
         text = handle.read()
     if ran.returncode != 0 or "model bench stopped" in text:

@@ -11,8 +11,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lazosc_measure import MeasureError  # noqa: E402
+from model_bench import run_model  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LM_LINE = re.compile(r"^lm_sweep (-?\d+\.\d) (\d+)$")
 SUPPLY_LINE = re.compile(r"^supply_step (\d+) (\d\.\d\d) (\d+)$")
 
@@ -56,19 +56,6 @@ def parse_records(text):
     if any(count <= 0 for _, count in sweep) or any(count <= 0 for *_, count in supply):
         raise MeasureError("a record holds no count")
     return sweep, supply
-
-
-def run(parameters, folder):
-    binary = os.path.join(folder, "records.vvp")
-    options = [f"-Pmodel_tb.{name}={value!r}" for name, value in parameters.items()]
-    sources = [os.path.join(ROOT, path) for path in ("rtl/lazosc_model.sv", "rtl/lazosc_counter.sv", "benches/model_tb.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, *options, *sources], capture_output=True, text=True)
-    if compiled.returncode != 0 or "error" in (compiled.stdout + compiled.stderr).lower():
-        raise MeasureError("the model does not compile:\n" + compiled.stdout + compiled.stderr)
-    ran = subprocess.run(["vvp", "-n", binary, "+records"], capture_output=True, text=True, timeout=1200)
-    if ran.returncode != 0 or "model bench stopped" in ran.stdout:
-        raise MeasureError("the model run failed:\n" + ran.stdout)
-    return ran.stdout
 
 
 def write_outputs(sweep, supply, folder, rst, source):
@@ -131,7 +118,7 @@ def main():
     run_folder, out_folder, rst = sys.argv[1:]
     parameters = read_parameters(os.path.join(run_folder, "parameters.txt"))
     os.makedirs(out_folder, exist_ok=True)
-    sweep, supply = parse_records(run(parameters, out_folder))
+    sweep, supply = parse_records(run_model(out_folder, parameters, plusargs=["+records"], timeout=1200))
     corner = os.path.basename(os.path.normpath(run_folder))
     source = f"`signoff sim signoff/lazosc.toml model --corner {corner}`"
     write_outputs(sweep, supply, out_folder, rst, source)
@@ -145,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (MeasureError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"records failed: {error}")
         sys.exit(1)
