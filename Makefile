@@ -7,7 +7,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim channel signoff pending test check clean layout extracted device-cells plots crossings records flow curves
+.PHONY: all rtl sim channel signoff pending test check clean layout extracted lef device-cells plots crossings records flow curves
 
 all: rtl
 
@@ -27,7 +27,7 @@ channel:
 # every configuration, side by side: make -k -j signoff
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%: rtl extracted
+signoff-%: rtl extracted lef
 	$(SIGNOFF) run signoff/$*.toml -j $(JOBS)
 
 pending:
@@ -37,13 +37,12 @@ pending:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every step runs, and the target fails at the end if any did
 check:
-	$(MAKE) -k -j 4 signoff
-	$(MAKE) pending
-	$(MAKE) test
+	status=0; $(MAKE) -k -j 4 signoff || status=1; $(MAKE) pending; $(MAKE) test || status=1; exit $$status
 
 # drawn layouts, into build/gds
-LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin
+LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin lazosc_sqbuf lazosc_alc
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -58,6 +57,22 @@ build/own/%.spice: build/gds/%.gds spice/%.spice tools/sidewall.py
 	$(SIGNOFF) extract layout/cells.toml $* --to build/magic
 	mkdir -p $(@D)
 	$(PYTHON) tools/sidewall.py build/magic/$*.spice $@
+
+# the buffer stage has no poly bar, which tools/sidewall.py refuses, so its netlist is Magic's as it is
+build/own/lazosc_sqbuf.spice: build/gds/lazosc_sqbuf.gds spice/lazosc_sqbuf.spice
+	$(SIGNOFF) extract layout/cells.toml lazosc_sqbuf --to build/magic
+	mkdir -p $(@D)
+	cp build/magic/lazosc_sqbuf.spice $@
+
+# abstract views of the drawn cells, which the configurations' lef check reads; never committed
+lef: $(LAYOUT_CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && CELL=$* GDS=$(CURDIR)/$< magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/lef.tcl > $*.log 2>&1
+	test -s $@
 
 # pictures of the drawn cells for the documents
 plots: layout

@@ -75,6 +75,57 @@ Settle switch that barely conducts
    xin sits 1 V to 1.5 V above vss, where an NMOS switch with its body on vss hardly turns on. The switch
    is a low-threshold PMOS driven through a small inverter.
 
+Regulator
+---------
+
+Reference loaded by the cut
+   The first regulator drew its cut current from vbn through the 200 kohm cut resistor. vbn then fell
+   by about as much as the cut (38 mV against 33 mV at tt), which doubled the loop gain and put the
+   reference's own delay in the loop, and the envelope went into a limit cycle. The cut current is now
+   copied and handed back to vbn by a PMOS mirror, so the reference carries no load from the
+   regulator.
+
+Bias shift read as amplitude
+   With the peak follower on xin and the replica on a 2 us low-pass of xin, a rise of the bias of xin
+   after a cut reached the peak path at once and the mean path late, read as more amplitude and cut
+   further. Both paths now have filters of about the same time constant.
+
+Filter charge slowing the hold
+   A 4 pF filter capacitor behind the 1 pF hold had to discharge through the hold's 30 nA sink, so the
+   detected peak fell at 4 mV/us while the amplitude fell, and the cut stayed on until the amplitude
+   collapsed (0.16 V at ss_cold). The filter capacitor is now 1 pF behind 500 kohm.
+
+Lossy mean filter
+   A 200 kohm mean filter from xin to a capacitor costs about 270 ohm of negative resistance
+   (1 / (w^2 C1t^2 R)). The filter is now 2 Mohm of poly with a 10 um by 10 um capacitor, under 30 ohm.
+
+Ringing loop
+   The regulated envelope rings at ss_cold and settles about 3% at tt, because the plant has a second
+   slow pole from the amplifier's self-bias through Rf into C1t. The attempts and the plant's measured
+   response are under Attempts, Amplitude regulation loop. The regulator is therefore not yet wired
+   into lazosc_channel, which still runs its bottom limiter from vbn.
+
+Peaks of xin with the cut
+   The plan took the bias of xin as fixed under regulation. It rises as the bottom limiter is cut,
+   because the PMOS works against a stiff top rail, so at ff_hot the peaks of xin stay at vdd over the
+   whole amplitude window (Attempts, Peaks of xin inside the supply rails, regulated).
+
+Layout
+------
+
+Buffer stage without poly bars
+   tools/sidewall.py refuses a netlist with no res_high_po bar, and lazosc_sqbuf has none, so its
+   extracted netlist is Magic's own, copied by the Makefile.
+
+Measurements
+------------
+
+Envelope ripple from the sampling grid
+   Half the peak-to-peak of each period, as the channel bench takes it, read 1.2% of ripple on a clean
+   synthetic sine sampled at 2 ns, because the sampled peaks fall at another phase in each period.
+   The envelope bench fits the fundamental, an offset and a slope in each period instead, which reads
+   under 0.2% on the same sine.
+
 Benches
 -------
 

@@ -7,7 +7,8 @@ amplifier, counter and benches added cases 17 to 23, and a review of the amended
 (9 uA core, C2t at four times C1t) added cases 24 to 32. A reading of the plan's layout, model and
 fault sections with the built netlists added cases 33 to 37, and the closure of corners and
 mismatch added cases 38 to 41. Case 42 was found in a reading of the counter's reset behaviour
-against the reset test. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+against the reset test. Cases 43 to 45 come from a reading of the plan's amplitude regulator, second
+channel and duty-cycled operation with the built netlists. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
 schematic netlist.
 Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
 row or test that covers it. Where the part is not built yet, the case is carried on the open
@@ -338,6 +339,37 @@ items list.
        twelve fingers. The worst over the crossings is 1.29 on the schematic and 1.31 extracted
        (sf, 1.7 V, -20 C).
      - top_limiter_ratio; make crossings
+   * - 43
+     - The amplitude loop was budgeted on the start-up growth constant (5 us), but near the set point
+       the envelope relaxes with 2 Lm / Rm = 17.7 us, so a filter sized on 5 us overshoots by about 24%
+       at ff_hot, and a filter ten times too small only makes the loop faster, so a planted fault on a
+       small capacitor could move no row.
+     - high
+     - A fast loop filter (0.5 us), amp_envelope grown from 1 nA of arm current and run to 160 us with
+       rows on overshoot and ripple, and the planted fault aimed at a capacitor ten times too large. The
+       built loop showed a second slow pole from the amplifier's own bias (Attempts, Amplitude
+       regulation loop), and overshoot and ripple are missed, so the fault is not planted yet.
+     - amp_envelope (envelope_overshoot, envelope_ripple), both open
+   * - 44
+     - A bare weak-inversion detector follows n UT, and with finite loop gain ss_cold settles low and
+       ff_hot high, which spends the 0.23 V to 0.32 V window and brings the peaks of xin within 0.1 V
+       of vdd. A flag on the size of the cut would rise before the loop settles.
+     - high
+     - The set point comes from a regular-threshold peak follower against a low-threshold replica
+       (0.11 V that barely moves with process and temperature) plus a density ratio, and ok comes from
+       the error amplifier's current, about 40 mV of detector below the set point. The regulator's
+       set amplitude is 0.235 V at tt on its own bench. The peaks of xin still reach vdd at ff_hot,
+       because the bias of xin rises as the cut grows, which the plan took as fixed.
+     - alc_set (set_amplitude) in the regulator's configuration; amp_envelope (regulated_amplitude,
+       regulated_xin_margin, regulator_ok); the mismatch rows are not built yet
+   * - 45
+     - .noise linearises at the DC operating point, and a sine at xin leaves the regulator idle there,
+       so the noise bench would print the start-bias noise twice.
+     - medium
+     - The noise at the regulated bias, reached at DC by a stimulus in the same deck, comes with the
+       regulator wired into the channel. Until then the amplifier runs at its start bias, which the
+       noise row judges.
+     - noise (amp_noise) at the start bias; regulated_noise listed as not built
 
 Checked and found to hold
 -------------------------

@@ -18,12 +18,4 @@ xnb stack en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * output driver
 xpo clk gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ sub-ns edges into the counter input and its wire
 xno clk gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ balanced against the pmos
-
-* wire estimates
-cwmid2 mid2 vss 3f
-cwsharp sharp vss 2f
-cwgated gated vss 2f
-cwstack stack vss 1f
-cwtop top vss 2f
-cwclk clk vss 10f
 .ends

@@ -17,14 +17,8 @@ RESULT_BITS = 19
 def detrended_envelope(time, value, period):
     """Half peak-to-peak in each period after the straight line through its ends is taken away,
     so that a bias that is still moving does not read as amplitude."""
-    count = int((time[-1] - time[0]) // period)
     centres, amplitudes = [], []
-    for k in range(count):
-        start = time[0] + k * period
-        keep = (time >= start) & (time < start + period)
-        t, v = time[keep], value[keep]
-        if t.size < 4:
-            raise measure.MeasureError("fewer than four samples in a period")
+    for start, t, v in measure.periods(time, value, period, 4):
         trend = v[0] + (v[-1] - v[0]) * (t - t[0]) / (t[-1] - t[0])
         residue = v - trend
         centres.append(start + 0.5 * period)

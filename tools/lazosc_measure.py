@@ -78,6 +78,17 @@ def duty_cycle(time, value, level, start, stop):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
+def periods(time, value, period, minimum):
+    """Each whole period from the first sample: its start time and its samples."""
+    count = int((time[-1] - time[0]) // period)
+    for k in range(count):
+        start = time[0] + k * period
+        keep = (time >= start) & (time < start + period)
+        if np.count_nonzero(keep) < minimum:
+            raise MeasureError(f"fewer than {minimum} samples in a period")
+        yield start, time[keep], value[keep]
+
+
 def peak_envelope(time, value, period):
     """Half the peak-to-peak value in each whole period from the first sample on."""
     count = int((time[-1] - time[0]) // period)

@@ -41,3 +41,11 @@ After the corner closure
    On the extracted netlists it is under 0.1 V at three crossings: ff, 1.7 V, 70 C (58 mV), fs, 1.9 V,
    70 C (42 mV) and tt with both passives low (65 mV).
    The best figure at ff_hot stays the 27 mV of attempt 3.
+
+With the regulator
+   Not an attempt at this row, which is judged on the channel bench, where the channel still runs
+   unregulated. On amp_envelope, with the regulator in the loop, the margin is 0.312 V at tt,
+   0.457 V at ss_cold and 0.121 V at ff_hot (``signoff sim signoff/lazosc.toml amp_envelope --corner
+   tt,ss_cold,ff_hot``, extracted amplifier, regulator schematic), and that row (regulated_swing_margin)
+   is met. The row here closes once the regulator's loop settles and lazosc_channel carries it
+   (Attempts, Amplitude regulation loop).
