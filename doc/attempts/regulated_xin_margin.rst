@@ -2,9 +2,8 @@ Peaks of xin inside the supply rails, regulated
 ===============================================
 
 The row asks for 0.1 V or more between the peaks of xin and each supply rail with the regulator in
-the loop. The design as committed gives 0.176 V at tt, 0.400 V at ss_cold and -17 mV at ff_hot
-(``signoff sim signoff/lazosc.toml amp_envelope --corner tt,ss_cold,ff_hot``, extracted amplifier,
-regulator schematic).
+the loop. The design as committed gives 0.184 V at tt, 0.411 V at ss_cold and -10 mV at ff_hot
+(amp_envelope in the CI run of this revision, extracted netlists of every drawn cell).
 
 Analysis
    The bottom limiter sets the core current and the top limiter sits in its linear region, so the
@@ -27,8 +26,8 @@ Attempt 2
    below it, so the margin is lost on the other rail.
 
 Attempt 3
-   The committed regulator at ff_hot, set near 0.27 V, settles at 0.308 V with xin 1.611 V in the
-   mean: -17 mV.
+   The committed regulator at ff_hot settles at 0.305 V with xin 1.607 V in the mean: -10 mV (CI
+   run). The same deck with the regulator's schematic gave -17 mV.
 
 With the drawn amplifier (a low-threshold PMOS of 50 um for headroom at ss_cold) the row is out of
 reach by either limiter. It needs about 0.1 V more source-gate voltage on the PMOS at ff_hot, which

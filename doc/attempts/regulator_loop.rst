@@ -4,17 +4,17 @@ Amplitude regulation loop
 The rows regulated_amplitude (0.23 V to 0.32 V), envelope_overshoot (10% or less) and envelope_ripple
 (1% or less) are judged on the amp_envelope bench, which grows the oscillation of the reference,
 regulator, amplifier and squarer from 1 nA of arm current and runs to 160 us. The figures of the
-design as committed come from ``signoff sim signoff/lazosc.toml amp_envelope --corner tt,ss_cold,ff_hot``
-with the extracted amplifier, reference and first squarer stage and the regulator's schematic:
+design as committed come from the CI run of this revision (``signoff run signoff/lazosc.toml`` called by
+``.ci/run``), on the extracted netlists of every drawn cell, the regulator included:
 
 =================  ======  =======  ======
 Figure             tt      ss_cold  ff_hot
 =================  ======  =======  ======
-amplitude_v        0.262   0.227    0.308
-overshoot_pct      22.5    10.6     21.1
-ripple_pct         2.53    7.81     0.42
-xin_margin_v       0.176   0.400    -0.017
-swing_margin_v     0.312   0.457    0.121
+amplitude_v        0.261   0.222    0.305
+overshoot_pct      21.6    10.7     21.7
+ripple_pct         2.13    7.81     0.46
+xin_margin_v       0.184   0.411    -0.010
+swing_margin_v     0.317   0.451    0.127
 =================  ======  =======  ======
 
 The attempts below were made on scratch decks outside the project: the same circuit as amp_envelope

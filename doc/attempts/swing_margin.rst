@@ -44,8 +44,7 @@ After the corner closure
 
 With the regulator
    Not an attempt at this row, which is judged on the channel bench, where the channel still runs
-   unregulated. On amp_envelope, with the regulator in the loop, the margin is 0.312 V at tt,
-   0.457 V at ss_cold and 0.121 V at ff_hot (``signoff sim signoff/lazosc.toml amp_envelope --corner
-   tt,ss_cold,ff_hot``, extracted amplifier, regulator schematic), and that row (regulated_swing_margin)
-   is met. The row here closes once the regulator's loop settles and lazosc_channel carries it
+   unregulated. On amp_envelope, with the regulator in the loop, the margin is 0.317 V at tt,
+   0.451 V at ss_cold and 0.127 V at ff_hot (CI run of this revision, extracted netlists of every
+   drawn cell), and that row (regulated_swing_margin) is met. The row here closes once the regulator's loop settles and lazosc_channel carries it
    (Attempts, Amplitude regulation loop).

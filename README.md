@@ -28,11 +28,15 @@ sets the smallest frequency shift, and so the smallest adsorbed mass, that can b
 
 ## Results
 
-The amplifier, the reference and the squarer's first stage are drawn, and every bench simulates their
-extracted netlists: Magic's capacitance extraction with the sidewall capacitance of the poly resistor
-bars added (`make extracted`). The squarer's buffer stage (lazosc_sqbuf) is not drawn and stays a
-schematic with junction areas and estimated wire loads, and signoff marks a row "on the schematic"
-wherever its bench holds that stage, or the counter input buffer.
+The amplifier, the reference, both squarer stages and the amplitude regulator (lazosc_alc) are drawn,
+and every bench simulates their extracted netlists: Magic's capacitance extraction with the sidewall
+capacitance of the poly resistor bars added (`make extracted`). signoff marks a row "on the schematic"
+wherever its bench holds the counter input buffer, a kit cell given as a schematic.
+
+The regulator is built, drawn and judged on its own and in the regulated oscillator bench
+(amp_envelope), but lazosc_channel does not wire it in yet, because its loop still rings at ss_cold and
+overshoots by about 20% (Attempts, Amplitude regulation loop). The channel benches below therefore run
+the amplifier unregulated, as before.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
 |---|---|---|---|---|---|---|
@@ -115,6 +119,9 @@ items, then the measurement tests):
 
     make check
 
+`make lef` writes Magic's abstract view of each drawn cell into `build/lef`, which the configurations'
+lef check reads. `make check` builds the layouts, extractions and abstract views first.
+
 While designing, one bench runs at one corner with `make sim BENCH=negres CORNER=ss_cold`. Outside
 CI, `make flow` runs the counter through the kit's stock OpenROAD flow into `build/flow`,
 `make records` runs the real-number model through an Lm sweep and a supply step (Model records,
@@ -128,11 +135,11 @@ LVS.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
-| `layout/` | klayout.db drawing of the three drawn cells, the device-drawing functions that they share, the device test cells, and the picture script |
+| `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_alc`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
+| `layout/` | klayout.db drawing of the five drawn cells, the device-drawing functions that they share, the device test cells, the picture script and Magic's abstract-view script |
 | `rtl/` | `lazosc_counter`, its cosimulation wrapper for ngspice's d_cosim, and `lazosc_model`, the real-number model of sensor, oscillator and squarer |
 | `benches/` | ngspice decks, one a bench, the sensor model, the counter input buffer and the limiter load of the reference; Icarus testbenches of the counter, the reset test and the model, with their scripts |
-| `tools/` | Measurements of the transient benches, the model bench, the model records and the sidewall addition to the extraction, with their tests in `tests/` |
+| `tools/` | Measurements of the transient benches (channel, pulling, regulated envelope), the model bench, the model records and the sidewall addition to the extraction, with their tests in `tests/` |
 | `flow/` | OpenROAD flow settings, constraints and hooks of the counter, its script and bench, and the report parser |
 | `datasheet/` | Benches and plot script of the datasheet's curves |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
