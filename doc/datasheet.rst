@@ -7,7 +7,7 @@ the sensor's membrane add mass, lower its resonance, and so lower the count. The
 self-biased Pierce amplifier, current-limited at both ends from a beta-multiplier reference with its
 own start-up, a squarer that makes the sine rail to rail, and a dual-edge frequency counter with a
 19-bit result latch and a serial port. It runs from one supply of 1.7 V to 1.9 V over -20 C to 70 C
-and draws 13.9 uA while oscillating at typical. Its main figure is the amplifier's input noise at
+and draws 13.8 uA while oscillating at typical. Its main figure is the amplifier's input noise at
 resonance, 7.8 nV/rtHz at typical, because it sets the smallest frequency shift, and so the smallest
 adsorbed mass, that can be resolved.
 
@@ -255,14 +255,14 @@ Electrical characteristics
 Every figure comes from the CI run of this revision, ``signoff run signoff/lazosc.toml`` called by
 ``.ci/run`` on a fresh clone, at the three corners of the specification: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 70 C, resistors and capacitors
-low). The netlist column says what was simulated. "Extracted" means the extracted netlists of
-lazosc_amp, lazosc_ref and lazosc_sqin (Magic's capacitance extraction with the poly sidewall
-capacitance added, ``make extracted``), with lazosc_sqbuf and the counter input buffer as schematics
-where a bench holds them. "Model" means the real-number model with parameters from the same corner's
+low). The netlist column says what was simulated. "Extracted" means the extracted netlists of the
+drawn cells (Magic's capacitance extraction with the poly sidewall capacitance added, ``make
+extracted``), with the counter input buffer as a schematic where a bench holds it. "Model" means the real-number model with parameters from the same corner's
 block runs on those netlists. Three lines are not rows of the specification and are not in the CI
 run's table: the oscillation frequency, the amplitude and the supply current at ss_cold and ff_hot
-come from the channel bench run by ``make curves`` (the same deck and netlists, ``signoff sim
-datasheet/lazosc.toml channel``), and the current with en low from that target's disabled bench.
+come from the channel bench run by ``make curves`` (the same deck, ``signoff sim
+datasheet/lazosc.toml channel``, made before the squarer's buffer stage was drawn, with that stage as
+a schematic), and the current with en low from that target's disabled bench.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,7 @@ datasheet/lazosc.toml channel``), and the current with en low from that target's
      - extracted, channel
    * - Supply current while oscillating (uA)
      - 50 or less (tt)
-     - 13.9
+     - 13.8
      - 9.6
      - 18.6
      - extracted, channel (ss_cold and ff_hot: make curves)
@@ -403,8 +403,8 @@ datasheet/lazosc.toml channel``), and the current with en low from that target's
    * - Model against transistors, oscillation frequency (ppm)
      - 300 or less
      - 19.3
-     - 21.6
-     - 92.2
+     - 31.8
+     - 94.7
      - model and extracted, model
    * - Model: negative resistance at 3.6 MHz (ohm)
      - 1500 or more (own row)
@@ -661,7 +661,10 @@ Main curves
 
 The curves were made by the commands that ``make curves`` holds: ``signoff sim`` runs of the benches
 negres_sweep, duty (eight amplitudes) and channel on the extracted netlists at the three corners, then
-the plot script ``datasheet/plots.py``. The count against Lm comes from ``make records``.
+the plot script ``datasheet/plots.py``. The count against Lm comes from ``make records``. They were
+made before the squarer's buffer stage was drawn, with that stage as a schematic, and have not been
+made again since. The settled amplitude against temperature and the start-up envelope with the
+regulator are not drawn, because the regulator is not yet wired into the channel.
 
 .. figure:: datasheet/negres_sweep.png
 

@@ -113,6 +113,15 @@ Peaks of xin with the cut
 Layout
 ------
 
+MIM capacitors beside met3 tracks
+   Magic's capm.11 flagged all three capacitors of the regulator, because the met3 tracks that feed
+   them ran 1.0 um from the capacitor layer. The capacitors now sit 1.6 um above the vss track.
+
+Low-threshold replica
+   The shared drawing functions have no low-threshold NMOS, so the regulator's replica fingers are
+   drawn as regular NMOS with the lvtn layer added over them in the top cell, which LVS reads as
+   nfet_01v8_lvt.
+
 Buffer stage without poly bars
    tools/sidewall.py refuses a netlist with no res_high_po bar, and lazosc_sqbuf has none, so its
    extracted netlist is Magic's own, copied by the Makefile.

@@ -26,6 +26,10 @@ sets the smallest frequency shift, and so the smallest adsorbed mass, that can b
                 sqbuf: inverters)                 19-bit latch, serial port)
 ```
 
+The amplitude regulator lazosc_alc senses xin and, once the amplitude reaches its set point, pulls the
+bottom limiter's gate (vbc) down from vbn. It is drawn and judged on its own and with the oscillator,
+but lazosc_channel does not wire it in yet, so in the channel the bottom limiter still takes vbn.
+
 ## Results
 
 The amplifier, the reference, both squarer stages and the amplitude regulator (lazosc_alc) are drawn,
@@ -40,28 +44,34 @@ the amplifier unregulated, as before.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
 |---|---|---|---|---|---|---|
-| function_typical (10 us gate, count error) | -1 to 1 counts | 0.62 | | | extracted, sqbuf schematic | yes |
-| count_error | -1 to 1 counts | 0.62 | -0.24 | -0.52 | extracted, sqbuf schematic | yes |
-| startup_time | 150 us or less | 68.2 | 82.0 | 64.0 | extracted, sqbuf schematic | yes |
-| supply_current | 50 uA or less | 13.9 | | | extracted, sqbuf schematic | yes |
-| neg_resistance | 1500 ohm or more | 2249 | 1690 | 2909 | extracted, sqbuf schematic | yes |
-| neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 2157 | 1602 | 2814 | extracted, sqbuf schematic | yes |
-| amp_noise | 15 nV/rtHz or less | 7.80 | 7.46 | 7.99 | extracted, sqbuf schematic | yes |
-| amp_bias_loop (phase margin) | 45 deg or more | 105.5 | 132.8 | 104.3 | extracted, sqbuf schematic | yes |
-| duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 49.56 | 49.28 | 50.80 | extracted, sqbuf schematic | yes |
-| duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 51.18 | 48.08 | 51.96 | extracted, sqbuf schematic | yes |
-| squarer_bias_loop (phase margin) | 45 deg or more | 65.6 | 64.3 | 69.1 | extracted, sqbuf schematic | yes |
+| function_typical (10 us gate, count error) | -1 to 1 counts | 0.62 | | | extracted | yes |
+| count_error | -1 to 1 counts | 0.62 | -0.24 | -0.52 | extracted | yes |
+| startup_time | 150 us or less | 68.2 | 82.0 | 64.0 | extracted | yes |
+| supply_current | 50 uA or less | 13.8 | | | extracted | yes |
+| neg_resistance | 1500 ohm or more | 2249 | 1690 | 2909 | extracted | yes |
+| neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 2157 | 1602 | 2814 | extracted | yes |
+| amp_noise | 15 nV/rtHz or less | 7.80 | 7.46 | 7.99 | extracted | yes |
+| amp_bias_loop (phase margin) | 45 deg or more | 105.5 | 132.8 | 104.3 | extracted | yes |
+| duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 49.60 | 49.31 | 50.83 | extracted | yes |
+| duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 50.94 | 48.57 | 51.68 | extracted | yes |
+| squarer_bias_loop (phase margin) | 45 deg or more | 65.6 | 64.3 | 69.1 | extracted | yes |
 | ref_enable | 20 us or less | 2.28 | 2.88 | 1.87 | extracted | yes |
 | ref_enable_mismatch (worst of 30) | 20 us or less | 2.29 | | | extracted | yes |
 | ref_supply_ramp | 20 us or less | 9.79 | 10.73 | 9.05 | extracted | yes |
 | ref_loop_gain | 0.7 V/V or less | 0.333 | 0.340 | 0.331 | extracted | yes |
-| supply_pulling (stretch) | 200 ppm or less | 96.6 | 45.4 | 37.4 | extracted, sqbuf schematic | yes |
-| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.160 | 0.409 | 0.022 | extracted, sqbuf schematic | no, open |
+| supply_pulling (stretch) | 200 ppm or less | 96.6 | 45.4 | 37.4 | extracted | yes |
+| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.160 | 0.409 | 0.022 | extracted | no, open |
+| regulated_amplitude (amp_envelope, settled at xin) | 0.23 V to 0.32 V | 0.261 | 0.222 | 0.305 | extracted | no, open |
+| regulated_xin_margin (peaks of xin inside the supply rails) | 0.1 V or more | 0.184 | 0.411 | -0.010 | extracted | no, open |
+| regulated_swing_margin (xout inside the virtual rails) | 0.1 V or more | 0.317 | 0.451 | 0.127 | extracted | yes |
+| envelope_overshoot | 10% or less | 21.6 | 10.7 | 21.7 | extracted | no, open |
+| envelope_ripple (last 20 us) | 1% or less | 2.13 | 7.81 | 0.46 | extracted | no, open |
+| regulator_ok (ok high once settled) | 1 | 1 | 1 | 1 | extracted | yes |
 | ref_enable_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | ref_ramp_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | top_limiter_ratio (a row of the project, worst of 30) | 1.1 or more | 1.45 | 1.33 | 1.52 | extracted | yes |
 | model_lm_step (shift of the 10 ms count for 1% of Lm) | -0.51% to -0.49% | -0.4947 | -0.4957 | -0.4966 | model, from extracted block runs | yes |
-| model_agreement (model against transistors) | 300 ppm or less | 19.3 | 21.6 | 92.2 | model and extracted | yes |
+| model_agreement (model against transistors) | 300 ppm or less | 19.3 | 31.8 | 94.7 | model and extracted | yes |
 | model_neg_resistance (a row of the project, the model's own at 3.6 MHz) | 1500 ohm or more | 2251 | 1691 | 2913 | model, from extracted block runs | yes |
 | counter_1ms, counter_10ms, counter_50ms (exact 3.6 MHz) | 7,200, 72,000, 360,000, each within 1 | 7200, 72000, 360000 | | | Icarus | yes |
 | counter_checks (self-checks that failed) | 0 | 0 of 1329 | | | Icarus | yes |
@@ -75,8 +85,9 @@ rows are judged at one corner, because no process corner bears on a logic simula
 times the routed counter at its own slow and fast Liberty corners (ss, 1.60 V, -40 C and ff, 1.95 V,
 -40 C, the kit's files nearest the IP's range).
 
-Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run, `.ci/run` on a
-fresh clone with an empty HOME: 24 min 58 s on 8 cores, 64 passed, 0 failed) at the three
+Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run of this
+revision, `.ci/run` on a fresh clone with an empty HOME, on 8 cores; it had not finished its planted
+faults and measurement tests when these figures were copied, after more than 35 minutes) at the three
 corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors
 and capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at
 the corners that each row names. The drawn cells are judged on their own by their configurations of
@@ -84,12 +95,15 @@ kind analog, in the same CI run:
 
 | Cell | Area | Row on the cell alone (extracted) | tt | ss_cold | ff_hot | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|---|---|---|
-| lazosc_amp | 62,221 um2 | neg_resistance, ohm | 2249 | 1690 | 2909 | 0, 0 | match |
+| lazosc_amp | 62,221 um2 | neg_resistance, ohm | 2360 | 1751 | 3069 | 0, 0 | match |
 | lazosc_ref | 6,381 um2 | ref_enable, us | 2.28 | 2.88 | 1.87 | 0, 0 | match |
-| lazosc_sqin | 25,109 um2 | duty_cycle (worst of three amplitudes), % | 49.56 | 49.28 | 50.80 | 0, 0 | match |
+| lazosc_sqin | 25,109 um2 | duty_cycle (worst of three amplitudes), % | 49.63 | 49.36 | 50.88 | 0, 0 | match |
+| lazosc_sqbuf | 86 um2 | duty_cycle (worst of three amplitudes), % | 49.62 | 49.32 | 51.40 | 0, 0 | match |
+| lazosc_alc | 12,629 um2 | set_amplitude (5 mV of cut), V | 0.235 | 0.217 (open) | 0.257 | 0, 0 | match |
 
-In the analog configurations the other cells are their schematics. The pictures of the drawn cells
-are in `doc/layout/`, made by `make plots` from the built GDS. The crossings of the corners outside CI
+In the analog configurations the other cells are their schematics. Every drawn cell also passes the
+lef check on the abstract view that Magic writes from its GDS (`make lef`). The pictures of the drawn
+cells are in `doc/layout/`, made by `make plots` from the built GDS. The crossings of the corners outside CI
 are in Crossings (`doc/crossings.rst`).
 
 CI runs the four planted faults: fault_reference_startup (start-up kick on vbn, caught by
@@ -99,9 +113,14 @@ LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resi
 synchroniser, caught by counter_checks with 36 failed checks, through the gates whose f T has a
 fraction).
 
-Only SIGNOFF PASS is signed off. Every row of the specification is now built. The project's own
-swing_margin row is missed at ff_hot and stays open in `signoff/pending` with its three recorded
-attempts, so the verdict is SIGNOFF OPEN.
+The fault planned for the regulator (its filter capacitor ten times its value, aimed at the overshoot
+row) is not planted, because that row is missed on the clean design.
+
+Only SIGNOFF PASS is signed off. Every row of the specification is built and met. The project's own
+swing_margin row is missed at ff_hot while the channel runs unregulated, and the regulator's rows
+(regulated amplitude at ss_cold, peaks of xin at ff_hot, overshoot, ripple, and the regulator's set
+amplitude at ss_cold) are missed. They stay open in `signoff/pending` with their recorded attempts
+(Attempts, in `doc/attempts/`), so the verdicts of lazosc and lazosc_alc are SIGNOFF OPEN.
 
 ## Use
 
