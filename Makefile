@@ -42,7 +42,7 @@ check:
 	status=0; $(MAKE) -k -j 4 signoff || status=1; $(MAKE) pending; $(MAKE) test || status=1; exit $$status
 
 # drawn layouts, into build/gds
-LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin lazosc_sqbuf lazosc_alc
+LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin lazosc_sqbuf
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
