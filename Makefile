@@ -7,13 +7,17 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim channel signoff pending test check clean layout extracted lef device-cells plots crossings records flow curves
+.PHONY: all rtl sim channel signoff pending test check clean layout extracted lef device-cells plots crossings records flow curves pair-drift
 
 all: rtl
 
-rtl: build/rtl/lazosc_counter_cosim.vvp
+rtl: build/rtl/lazosc_counter_cosim.vvp build/rtl/lazosc_pair_counter_cosim.vvp
 
 build/rtl/lazosc_counter_cosim.vvp: rtl/lazosc_counter.sv rtl/lazosc_counter_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/lazosc_pair_counter_cosim.vvp: rtl/lazosc_pair_counter.sv rtl/lazosc_pair_counter_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -41,17 +45,23 @@ test:
 check:
 	status=0; $(MAKE) -k -j 4 signoff || status=1; $(MAKE) pending; $(MAKE) test || status=1; exit $$status
 
-# drawn layouts, into build/gds
+# drawn layouts, into build/gds; the pair places the drawn leaf cells
 LAYOUT_CELLS := lazosc_amp lazosc_ref lazosc_sqin lazosc_sqbuf
+DRAWN_CELLS := $(LAYOUT_CELLS) lazosc_pair
+PAIR_SCHEMATICS := spice/lazosc_pair.spice spice/lazosc_ref.spice spice/lazosc_amp.spice spice/lazosc_squarer.spice \
+	spice/lazosc_sqin.spice spice/lazosc_sqbuf.spice
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(DRAWN_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/devices.py
 	$(PYTHON_EXE) $<
 
+build/gds/lazosc_pair.gds: layout/lazosc_pair.py layout/devices.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) $<
+
 # Magic's extraction with the sidewall capacitance of the poly bars added, which neither the kit's
 # resistor model nor Magic gives; the configurations sign off on this netlist
-extracted: $(LAYOUT_CELLS:%=build/own/%.spice)
+extracted: $(DRAWN_CELLS:%=build/own/%.spice)
 
 build/own/%.spice: build/gds/%.gds spice/%.spice tools/sidewall.py
 	$(SIGNOFF) extract layout/cells.toml $* --to build/magic
@@ -64,8 +74,14 @@ build/own/lazosc_sqbuf.spice: build/gds/lazosc_sqbuf.gds spice/lazosc_sqbuf.spic
 	mkdir -p $(@D)
 	cp build/magic/lazosc_sqbuf.spice $@
 
+# the pair is extracted flat, its children included, with its own configuration
+build/own/lazosc_pair.spice: build/gds/lazosc_pair.gds layout/pair.toml $(PAIR_SCHEMATICS) tools/sidewall.py
+	$(SIGNOFF) extract layout/pair.toml lazosc_pair --to build/magic
+	mkdir -p $(@D)
+	$(PYTHON) tools/sidewall.py build/magic/lazosc_pair.spice $@
+
 # abstract views of the drawn cells, which the configurations' lef check reads; never committed
-lef: $(LAYOUT_CELLS:%=build/lef/%.lef)
+lef: $(DRAWN_CELLS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	mkdir -p $(@D)
@@ -76,7 +92,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 # pictures of the drawn cells for the documents
 plots: layout
-	for cell in $(LAYOUT_CELLS); do \
+	for cell in $(DRAWN_CELLS); do \
 		$(PYTHON_EXE) layout/plot_cell.py build/gds/$$cell.gds doc/layout/$$cell.png || exit 1; \
 	done
 
@@ -117,6 +133,16 @@ curves: rtl extracted
 records: rtl extracted
 	$(SIGNOFF) sim signoff/lazosc.toml model --corner tt --out build/records/bench
 	$(PYTHON) tools/records.py build/records/bench/spec/model/tt build/records doc/records.rst
+
+# drift of the pair against temperature, outside CI: the pulling bench with the supply held at 1.8 V,
+# over fixed-seed mismatch samples; a sample that gives no figure is recorded as such
+DRIFT_SAMPLES ?= 5
+DRIFT_COMMAND = $(SIGNOFF) sim drift/lazosc.toml pair_pulling --corner tt_m20c,tt_27c,tt_70c --at vstep=0 \
+	--samples $(DRIFT_SAMPLES)
+
+pair-drift: rtl extracted
+	-$(DRIFT_COMMAND) -j $(JOBS) --out build/pair_drift
+	$(PYTHON) tools/pair_drift.py build/pair_drift/spec/pair_pulling doc/records.rst "$(DRIFT_COMMAND)"
 
 clean:
 	rm -rf build

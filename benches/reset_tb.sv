@@ -3,6 +3,7 @@
 module reset_tb;
 
     localparam int FRAME_WIDTH = 21;
+    localparam int PAIR_FRAME_WIDTH = 52;
 
     // held from time zero without an edge, as a pad would be after power-up
     logic        clk_ref     = 1'b0;
@@ -13,14 +14,30 @@ module reset_tb;
     logic        cs_n        = 1'b1;
     logic        sclk        = 1'b0;
 
+    logic        osc_clk_a        = 1'b0;
+    logic        osc_clk_b        = 1'b0;
+    logic [19:0] pair_gate_cycles = 20'd0;
+    logic        pair_cs_n        = 1'b1;
+    logic        pair_sclk        = 1'b0;
+
     logic busy;
     logic ready;
     logic overflow;
     logic no_clock;
     logic sdo;
 
-    int                     unknown_outputs = 0;
-    logic [FRAME_WIDTH-1:0] frame;
+    logic pair_busy;
+    logic pair_ready;
+    logic overflow_a;
+    logic no_clock_a;
+    logic overflow_b;
+    logic no_clock_b;
+    logic pair_sdo;
+
+    int                          unknown_outputs      = 0;
+    int                          pair_unknown_outputs = 0;
+    logic [FRAME_WIDTH-1:0]      frame;
+    logic [PAIR_FRAME_WIDTH-1:0] pair_frame;
 
     lazosc_counter dut (
         .clk_ref     (clk_ref),
@@ -37,6 +54,25 @@ module reset_tb;
         .sdo         (sdo)
     );
 
+    // the pair counter shares clk_ref, rst_n and start, and is read on lines of its own
+    lazosc_pair_counter pair (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .osc_clk_a   (osc_clk_a),
+        .osc_clk_b   (osc_clk_b),
+        .start       (start),
+        .gate_cycles (pair_gate_cycles),
+        .busy        (pair_busy),
+        .ready       (pair_ready),
+        .overflow_a  (overflow_a),
+        .no_clock_a  (no_clock_a),
+        .overflow_b  (overflow_b),
+        .no_clock_b  (no_clock_b),
+        .cs_n        (pair_cs_n),
+        .sclk        (pair_sclk),
+        .sdo         (pair_sdo)
+    );
+
     always #500 clk_ref = ~clk_ref;
 
     task automatic check_output(input string name, input logic value);
@@ -45,6 +81,15 @@ module reset_tb;
             $display("fail %s unknown", name);
         end else begin
             $display("pass %s known, %b", name, value);
+        end
+    endtask
+
+    task automatic check_pair_output(input string name, input logic value);
+        if ($isunknown(value)) begin
+            pair_unknown_outputs++;
+            $display("fail pair %s unknown", name);
+        end else begin
+            $display("pass pair %s known, %b", name, value);
         end
     endtask
 
@@ -58,6 +103,14 @@ module reset_tb;
         check_output("overflow", overflow);
         check_output("no_clock", no_clock);
         check_output("sdo", sdo);
+
+        check_pair_output("busy", pair_busy);
+        check_pair_output("ready", pair_ready);
+        check_pair_output("overflow_a", overflow_a);
+        check_pair_output("no_clock_a", no_clock_a);
+        check_pair_output("overflow_b", overflow_b);
+        check_pair_output("no_clock_b", no_clock_b);
+        check_pair_output("sdo", pair_sdo);
 
         // one read: 4 clk_ref cycles after cs_n falls, then 21 sclk cycles at 10 MHz
         cs_n = 1'b0;
@@ -76,7 +129,25 @@ module reset_tb;
         #1000;
         check_output("sdo after the read", sdo);
 
+        // the pair's read, 52 sclk cycles
+        pair_cs_n = 1'b0;
+        #4000;
+        for (int position = PAIR_FRAME_WIDTH - 1; position >= 0; position--) begin
+            #50 pair_sclk = 1'b1;
+            pair_frame[position] = pair_sdo;
+            #50 pair_sclk = 1'b0;
+        end
+        #50 pair_cs_n = 1'b1;
+
+        for (int position = PAIR_FRAME_WIDTH - 1; position >= 0; position--)
+            if ($isunknown(pair_frame[position])) pair_unknown_outputs++;
+        $display("%s pair sdo frame %b", $isunknown(pair_frame) ? "fail" : "pass", pair_frame);
+
+        #1000;
+        check_pair_output("sdo after the read", pair_sdo);
+
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("pair_unknown_outputs = %0d", pair_unknown_outputs);
         $finish;
     end
 

@@ -1,8 +1,8 @@
 * Butterworth-van Dyke model of the CMUT gas sensor
-.subckt lazosc_sensor a b tkick=1u ikick=1n
-* motional arm, fs = 3.6 MHz, Q = 200
-Rm a m1 500
-Lm m1 m2 4.42m
+.subckt lazosc_sensor a b tkick=1u ikick=1n arm=1 lm=4.42m
+* motional arm, fs = 3.6 MHz, Q = 200; arm=0 opens it and leaves C0 alone across the pins
+Rm a m1 {arm > 0 ? 500 : 1e15}
+Lm m1 m2 {lm}
 Cm m2 b 0.442p
 * static capacitance
 C0 a b 2p

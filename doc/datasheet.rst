@@ -62,13 +62,6 @@ Blocks
    * - lazosc_sqbuf
      - Squarer buffer: a second matched inverter, a sharpening inverter and a NAND with en, so that clk
        is low while the channel is disabled.
-   * - lazosc_alc
-     - Amplitude regulator. A peak follower on xin against a low-threshold replica of the mean of xin
-       drives an error pair whose excess current pulls the bottom limiter's gate vbc down from vbn
-       through 200 kohm, and hands the same current back to vbn. ok rises once the amplitude is within
-       about 40 mV of detector below the set point and is low while en is low. The regulator is drawn
-       and judged on its own and in the amp_envelope bench, but lazosc_channel does not wire it yet,
-       because its loop still rings at ss_cold (see Amplitude regulation below).
    * - lazosc_counter
      - Gate timer on clk_ref, rising- and falling-edge counters of 18 bits with their own gate
        synchronisers, 19-bit saturating sum, result latch, shadow register and serial port.
@@ -502,98 +495,25 @@ Oscillating
    in its linear region. The counter's gate may start once busy from the previous gate has fallen and
    the oscillation has settled. The host should allow 150 us after en before the first gate.
 
-Amplitude regulation
---------------------
+Amplitude
+---------
 
-Without regulation the amplitude at xin follows the limiter current against gm_crit, so it doubles
-from ss_cold (0.27 V) to ff_hot (0.55 V), and at ff_hot xout comes within 22 mV of the top virtual
-rail. lazosc_alc lowers the bottom limiter's current once the amplitude at xin reaches its set point.
-It is idle at small amplitude, so the core starts at its full current and the negative resistance and
-start-up are unchanged.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 76
-
-   * - Pin
-     - Direction
-     - Function
-   * - vdd, vss
-     - supply
-     - Shared with the channel
-   * - en
-     - in
-     - Enable, active high. ok is held low while en is low
-   * - xin
-     - in
-     - Sensed through a 1 um by 1 um follower gate and 2 Mohm of poly to the mean filter
-   * - vbn
-     - in
-     - Reference gate voltage. The regulator draws no net current from it
-   * - vbc
-     - out
-     - Bottom limiter gate, vbn less 200 kohm times the cut current
-   * - ok
-     - out
-     - High once the amplitude is near the set point (logic level)
-
-The regulated oscillator is judged by amp_envelope, which grows the oscillation of the reference,
-regulator, amplifier and squarer from 1 nA of arm current and runs to 160 us (the CI run of this
-revision, extracted netlists of every drawn cell):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 18 14 14 14
-
-   * - Figure
-     - Row
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Settled amplitude at xin (V)
-     - 0.23 to 0.32
-     - 0.261
-     - 0.222
-     - 0.305
-   * - Overshoot of the envelope (%)
-     - 10 or less
-     - 21.6
-     - 10.7
-     - 21.7
-   * - Envelope ripple over the last 20 us (%)
-     - 1 or less
-     - 2.13
-     - 7.81
-     - 0.46
-   * - Peaks of xin inside the supply rails (V)
-     - 0.1 or more
-     - 0.184
-     - 0.411
-     - -0.010
-   * - Swing margin at xout (V)
-     - 0.1 or more
-     - 0.317
-     - 0.451
-     - 0.127
-   * - Set amplitude on the regulator alone (V)
-     - 0.23 to 0.32
-     - 0.235
-     - 0.217
-     - 0.257
-
-The set amplitude is the sine amplitude at xin at which the regulator alone has cut the bottom
-limiter's gate by 5 mV (alc_set in the regulator's own configuration, extracted).
-
-The swing margin closes, but the loop rings at ss_cold and overshoots by about 20% at tt and ff_hot,
-because the amplifier's own bias adds a second slow pole to the amplitude loop, and the peaks of xin
-stay at vdd at ff_hot, because the bias of xin rises as the bottom limiter is cut. The regulator is
-therefore not wired into lazosc_channel yet. The attempts are recorded in Attempts, Amplitude
-regulation loop and Peaks of xin inside the supply rails, regulated.
+The amplitude is not regulated. It follows the limiter current against gm_crit, from 0.27 V at xin
+at ss_cold to 0.55 V at ff_hot, where xout comes within 22 mV of the top virtual rail and the peaks of
+xin pass vdd by about 0.1 V. A continuous regulator, built and drawn, could be stable or settle in
+time at every corner, not both, because the plant from the limiter's gate to the amplitude has two
+slow poles, the envelope and the amplifier's own self-bias. Any levelling by the core current also
+costs the main figure: at ff_hot the settled current would be a third of today's, and the input
+noise would rise from 8.0 nV/rtHz to about 13.8 nV/rtHz, near the specification's 15 nV/rtHz, while
+the ratio of amplitude to noise fell 3.5 to 4 times. The amplitude is therefore the largest that
+the corner's current gives. Every row of the specification holds at ff_hot, and the project's swing
+margin row stays printed as unmet and out of reach (Attempts, Swing margin at xout, Amplitude
+regulation loop and Peaks of xin inside the supply rails, regulated).
 
 Layout
 ------
 
-The amplifier, the reference, both squarer stages and the regulator are drawn by klayout.db scripts
+The amplifier, the reference and both squarer stages are drawn by klayout.db scripts
 in ``layout/`` (``make layout``) and are DRC clean in KLayout and Magic with an LVS match in the CI
 run. Every port is labelled on metal in the top cell. Magic writes an abstract view of each cell from
 its GDS (``make lef``, into build/lef), which signoff's lef check reads.
@@ -621,11 +541,6 @@ its GDS (``make lef``, into build/lef), which signoff's lef check reads.
      - 86
      - An NMOS and a PMOS column with the signal lane between them, the second stage drawn as the first
        stage's devices
-   * - lazosc_alc
-     - 12,629
-     - The mean filter's ten bars along the bottom, the loop filter and cut resistor bars above them, an
-       NMOS and a PMOS row with the error pair split into fingers in a common centroid with dummies,
-       and the three MIM capacitors at the top
 
 .. figure:: layout/lazosc_amp.png
    :width: 80%
@@ -647,11 +562,6 @@ its GDS (``make lef``, into build/lef), which signoff's lef check reads.
 
    lazosc_sqbuf, drawn by layout/lazosc_sqbuf.py.
 
-.. figure:: layout/lazosc_alc.png
-   :width: 80%
-
-   lazosc_alc, drawn by layout/lazosc_alc.py.
-
 The counter goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), timed at
 ss, 1.60 V, -40 C and ff, 1.95 V, -40 C, the kit's Liberty corners nearest the IP's range. It routes
 in a core of 138 um by 136 um with 968 instances (156 flip-flops) besides fill.
@@ -663,8 +573,7 @@ The curves were made by the commands that ``make curves`` holds: ``signoff sim``
 negres_sweep, duty (eight amplitudes) and channel on the extracted netlists at the three corners, then
 the plot script ``datasheet/plots.py``. The count against Lm comes from ``make records``. They were
 made before the squarer's buffer stage was drawn, with that stage as a schematic, and have not been
-made again since. The settled amplitude against temperature and the start-up envelope with the
-regulator are not drawn, because the regulator is not yet wired into the channel.
+made again since.
 
 .. figure:: datasheet/negres_sweep.png
 

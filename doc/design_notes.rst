@@ -323,6 +323,63 @@ Frequency read from rising edges alone
    under 100 ppm. The transistor frequency is taken as that mean, because a drifting trip point moves
    the two kinds of edge in opposite directions.
 
+Pair
+----
+
+Shared ground between the channels
+   With one vss for the whole pair and each supply line through 1 ohm and 1 nH, channel A's supply
+   current bounced the shared ground by about 20 uV at its frequency, and 10.7 uV of it appeared
+   across channel B's quiet pins (crosstalk at tt, one direction, against 3.2 uV with ideal supplies).
+   Each channel now has a supply pair of its own and the reference a third, which took the voltage
+   across the quiet pins to 4.7 uV and the lock range to 0.47 ppm at tt, 0.86 ppm at ff_hot.
+
+Bias lines shared at the oscillation frequency
+   With the supplies apart, what was left reached channel B through vbn and vbp: channel A's limiter
+   gates couple its virtual rails' ripple into the shared lines, whose impedance at 3.7 MHz is set by
+   the gate capacitance of both channels' limiters. A res_high_po bar of 250 kohm in series with each
+   channel's vbn and vbp makes, with that channel's own limiter gates, a low-pass filter at each end
+   of the path. On the schematic pair at ff_hot the voltage across the quiet pins fell from 9.6 uV to
+   0.25 uV.
+
+Trapezoidal ringing on the drawn pair
+   On the extracted pair the quiet channel's pins began to ring after 10 us of the crosstalk run, up
+   to 41 mV peak to peak by 14 us, while the number of time steps per microsecond grew sixfold, and
+   the tone at the oscillating channel's frequency read 180 uV against 7.7 uV before. The same run
+   with the supply inductors at 1 pH, or with gear integration, stayed below 3 mV and read 9.8 uV, so
+   the ringing was the trapezoidal rule's own on the 1 nH lines. The crosstalk deck now integrates
+   with gear. The same lines also ring physically near 500 MHz with the rail bypass, and that ringing
+   crossed the mean of xin several times at each edge, so the bench read 9.2 MHz for the oscillating
+   channel. Its rising crossings are now counted with a hysteresis of a tenth of the swing.
+
+Counter rerun in the operating-point search
+   The pair bench first searched for its operating point with ``op`` and ``reset`` in a loop, as the
+   other pair benches do, and d_cosim then refused to run Icarus a second time ("This VVP simulation
+   has already run"), so the counter stayed silent. The pair bench now runs its transient once from
+   the nodesets of the started reference and refuses the run afterwards if it started with the
+   reference off.
+
+Read before the result was latched
+   The pair counter holds busy for 17 clk_ref cycles for a 10-cycle gate (start synchronisation,
+   the wait for both edge counters to run, the acknowledgement), as the single-channel counter does.
+   The first pair bench pulled cs_n low 17 us after start, while busy was still high, so the shadow
+   copy held the reset result and both counts read 0. The read now starts 21 us after start.
+
+Common pull read from a moving bias
+   The bias of xin still rises by millivolts per microsecond for tens of microseconds after the start
+   and after the supply step, and a frequency taken from the rising crossings of the window's mean
+   level moves with it: about 200 ppm for 1 mV/us at 0.44 V of amplitude. At tt the pair's channels
+   read 61 ppm of pull that way and 42.5 ppm from the mean of the rising and falling crossing
+   frequencies, which cancels a linear drift of the level. The pair's pulling bench reads both kinds
+   of crossing.
+
+Supply current read too early
+   The first pair bench gated from 7 us to 24 us after a release of the arm currents near 88 uA,
+   while the amplitude still came down from 0.57 V, and read 30.8 uA. With the arm currents cut to
+   67 uA at tt, a start from an en edge still read 32.5 uA over a later gate, because the 100 pF
+   bypass of each virtual rail charges through the limiters for about 80 us after en, which drew
+   15.6 uA a channel against 12.4 uA once settled. The pair bench now starts from the operating point
+   with the rails charged, where the pair settles at 26.4 uA by 20 us.
+
 Flow
 ----
 

@@ -8,7 +8,9 @@ amplifier, counter and benches added cases 17 to 23, and a review of the amended
 fault sections with the built netlists added cases 33 to 37, and the closure of corners and
 mismatch added cases 38 to 41. Case 42 was found in a reading of the counter's reset behaviour
 against the reset test. Cases 43 to 45 come from a reading of the plan's amplitude regulator, second
-channel and duty-cycled operation with the built netlists. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+channel and duty-cycled operation with the built netlists. Cases 46 to 57 come from the readings of the
+plan after the first regulator was measured, after amplitude regulation was withdrawn, and of the
+second matched channel and duty-cycled operation. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
 schematic netlist.
 Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
 row or test that covers it. Where the part is not built yet, the case is carried on the open
@@ -370,6 +372,95 @@ items list.
        regulator wired into the channel. Until then the amplifier runs at its start bias, which the
        noise row judges.
      - noise (amp_noise) at the start bias; regulated_noise listed as not built
+   * - 46
+     - A crosstalk figure taken as the voltage at the quiet channel's xin against the amplitude at xin
+       understates the lock range 11 to 30 times, because Adler's relation compares the voltage
+       injected in series with the motional arm with the loss voltage Rm Im, the C0 to C1t divider
+       makes the voltage across the pins about three times that at xin, and the pulling of both
+       directions adds.
+     - high
+     - The crosstalk bench prints the open-circuit voltage across the quiet channel's pins at the other
+       channel's frequency in both directions, and lock_ppm is 1 / 2Q times the sum of each injection
+       over the receiving channel's own Rm Im. A first run with one shared ground gave 10.7 uV across
+       the quiet pins from the ground's 1 ohm and 1 nH alone, so each channel has its own supply pair
+       (Design notes, Pair).
+     - crosstalk (lock_range) in the sign-off configuration and on the drawn pair
+   * - 47
+     - The envelope plant from the bottom limiter's gate to the amplitude has two slow poles near
+       17 kHz, the envelope and the amplifier's own self-bias, so the first regulator's fast filter put
+       the crossover between them and the loop rang (7.8% ripple at ss_cold, 22% overshoot).
+     - high
+     - Amplitude regulation is withdrawn from the product. The regulator's attempts are kept.
+     - Attempts, Amplitude regulation loop
+   * - 48
+     - No linear loop holds the first peak within 10%, because at the set point the envelope at ff_hot
+       still grows at about 16 mV/us and an integrator sized for margin slews a hundred times slower.
+     - high
+     - Withdrawn with case 47.
+     - Attempts, Amplitude regulation loop
+   * - 49
+     - The plant's DC gain spreads from about 5 V/V at ff_hot to 13 V/V at tt, so an integral loop
+       sized at one corner settles too slowly or loses its margin at the other.
+     - high
+     - Withdrawn with case 47.
+     - Attempts, Amplitude regulation loop
+   * - 50
+     - Narrowing the inverter PMOS to keep the peaks of xin inside vdd cuts the total gm at ss_cold by
+       9% to 11%, which takes the worst mismatch sample of the negative resistance under 1.5 kohm.
+     - high
+     - The amplifier is not changed. The peaks of xin at ff_hot stay where the limiter current puts
+       them, and the project's swing-margin row is out of reach.
+     - neg_resistance_mismatch (worst 1602 ohm at ss_cold); swing_margin, out of reach
+   * - 51
+     - An amplitude flag rises on the way up, when a first gate would read 100 ppm to 250 ppm from the
+       settled frequency, and a kept cut applied at en slows start-up to about 165 us at ff_hot.
+     - high
+     - Readiness for a gate comes from a count of squarer edges and a settle count of clk_ref cycles
+       in the sequencer of duty-cycled operation, not from the amplitude.
+     - not built yet (sequencer, listed in signoff/pending)
+   * - 52
+     - An integrating regulator has no DC solution with the oscillation running, so .noise would judge
+       the start bias only.
+     - medium
+     - Withdrawn with case 47. The amplifier runs at its start bias, which the noise bench judges.
+     - noise (amp_noise)
+   * - 53
+     - Levelling the amplitude by the core current raises the input noise at ff_hot from 8.0 nV/rtHz to
+       about 13.8 nV/rtHz (15 nV/rtHz with the narrower PMOS), at the specification's limit, and cuts
+       the ratio of amplitude to noise 3.5 to 4 times.
+     - high
+     - The amplitude is not regulated. The swing-margin row of the project (22 mV at ff_hot, extracted)
+       stays printed as unmet and out of reach with its three recorded attempts, and every row of the
+       specification holds at ff_hot.
+     - noise (amp_noise 7.99 nV/rtHz at ff_hot); swing_margin, out of reach
+   * - 54
+     - A calibrated core bias of whole limiter fingers moves the amplitude at ff_hot by about 40 mV a
+       finger, as wide as its window, and its first search takes 500 us or more at ss_cold.
+     - high
+     - Withdrawn with case 53.
+     - Attempts, Amplitude regulation loop
+   * - 55
+     - A 16-bit gate length and 18-bit edge counters stop at 65.5 ms and 70.5 ms, so a 1 s gate would
+       read 524,287 with overflow every time.
+     - high
+     - The two-channel counter has a 20-bit gate length, 23-bit edge counters, a 24-bit saturating sum
+       for each channel and a 52-bit frame. The single-channel counter keeps its 19-bit latch.
+     - counter bench (pair_counter_1s_a and _b, pair_counter_carry_a and _b, pair_counter_checks)
+   * - 56
+     - A symmetric pair without mismatch reads near zero differential pull whatever the design, and
+       identical sensors in a drift record would lock and read zero.
+     - high
+     - The differential pull is judged at every corner and over ten fixed-seed mismatch samples at tt,
+       and both the pair benches and the drift record run sensors 2,000 ppm apart. The common pull was
+       found to be over-read by the rising crossings of a bias that still moves (Design notes, Pair).
+     - pair_pulling (pair_diff_pull, pair_diff_pull_mismatch); make pair-drift (Model records)
+   * - 57
+     - Two channels cost twice one channel's wall time per simulated microsecond, so pair benches grown
+       from the thermal level would double CI's time.
+     - medium
+     - Every pair bench starts near its final amplitude, the crosstalk runs are 20 us a direction and
+       the pair's pulling run 92 us, and start-up stays judged on the single channel.
+     - CI run time (README)
 
 Checked and found to hold
 -------------------------

@@ -2,11 +2,14 @@ LAZOSC_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LAZOSC_ROOT := $(abspath $(LAZOSC_FLOW)/..)
 LAZOSC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = lazosc_counter
-export DESIGN_NICKNAME = lazosc_counter
+# lazosc_counter, or lazosc_pair_counter from flow/run.sh
+LAZOSC_DESIGN ?= lazosc_counter
+
+export DESIGN_NAME = $(LAZOSC_DESIGN)
+export DESIGN_NICKNAME = $(LAZOSC_DESIGN)
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(LAZOSC_ROOT)/rtl/lazosc_counter.sv
+export VERILOG_FILES = $(LAZOSC_ROOT)/rtl/$(LAZOSC_DESIGN).sv
 export SDC_FILE = $(LAZOSC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

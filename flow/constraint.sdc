@@ -9,9 +9,18 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name sclk -period $serial_period [get_ports sclk]
 
 # osc_clk is counted on both edges, so fall at the 45% end of the squarer's
-# duty range; a path from a rising to a falling edge then gets the shorter half
-create_clock -name osc_clk -period $osc_period \
-    -waveform [list 0.0 [expr {0.45 * $osc_period}]] [get_ports osc_clk]
+# duty range; a path from a rising to a falling edge then gets the shorter half.
+# The single counter has osc_clk, the pair counter osc_clk_a and osc_clk_b.
+set osc_clocks {}
+foreach osc_port {osc_clk osc_clk_a osc_clk_b} {
+    if {[llength [get_ports -quiet $osc_port]] == 0} continue
+    create_clock -name $osc_port -period $osc_period \
+        -waveform [list 0.0 [expr {0.45 * $osc_period}]] [get_ports $osc_port]
+    lappend osc_clocks $osc_port
+}
+if {[llength $osc_clocks] == 0} {
+    error "the design has no osc_clk port"
+}
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -20,10 +29,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # the reference, the oscillator and the host's read clock have no phase
 # relation; every crossing passes a synchroniser or reads a register that
 # holds still while it is read
-set_clock_groups -asynchronous \
-    -group [get_clocks clk_ref] \
-    -group [get_clocks osc_clk] \
-    -group [get_clocks sclk]
+set clock_groups [list -group [get_clocks clk_ref]]
+foreach osc_clock $osc_clocks {
+    lappend clock_groups -group [get_clocks $osc_clock]
+}
+lappend clock_groups -group [get_clocks sclk]
+set_clock_groups -asynchronous {*}$clock_groups
 
 # derates
 set_timing_derate -early 0.95
@@ -35,7 +46,7 @@ set_load 0.01 [all_outputs]
 
 # reference domain ports
 set ref_inputs [get_ports {rst_n start gate_cycles[*] cs_n}]
-set ref_outputs [get_ports {busy ready overflow no_clock}]
+set ref_outputs [get_ports {busy ready overflow* no_clock*}]
 set ref_budget [at_mean_arrival clk_ref]
 
 set_input_delay {*}$ref_budget -max [expr {0.2 * $ref_period}] $ref_inputs

@@ -137,8 +137,8 @@ def design_paths(work, platform="sky130hd", design="lazosc_counter", variant="ba
     }
 
 
-def figures(work):
-    paths = design_paths(work)
+def figures(work, design="lazosc_counter"):
+    paths = design_paths(work, design=design)
     setup, hold = worst_slacks(read_text(paths["corners"]))
     return {
         "setup_slack_ns": setup,
@@ -151,14 +151,16 @@ def figures(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the routed counter")
     parser.add_argument("work", help="the flow's WORK_HOME")
+    parser.add_argument("--design", default="lazosc_counter", help="the flow's DESIGN_NICKNAME")
+    parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args(argv)
     try:
-        found = figures(args.work)
+        found = figures(args.work, args.design)
     except FigureError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:g}")
+        print(f"{args.prefix}{name} = {value:g}")
     return 0
 
 

@@ -2,7 +2,17 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+
+# each design has a work folder of its own, so that both can run at once
+export LAZOSC_DESIGN="${LAZOSC_DESIGN:-lazosc_counter}"
+case "$LAZOSC_DESIGN" in
+    lazosc_counter) work=$root/build/flow ;;
+    lazosc_pair_counter) work=$root/build/flow_pair ;;
+    *)
+        echo "flow: unknown design $LAZOSC_DESIGN" >&2
+        exit 1
+        ;;
+esac
 
 export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit root}"

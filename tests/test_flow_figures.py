@@ -17,8 +17,9 @@ def case(name):
         return handle.read()
 
 
-def work_home(tmp_path, corners="flow_corner_slack.rpt", route="flow_route.log", sdc="flow_final.sdc"):
-    paths = figures.design_paths(str(tmp_path))
+def work_home(tmp_path, corners="flow_corner_slack.rpt", route="flow_route.log", sdc="flow_final.sdc",
+              design="lazosc_counter"):
+    paths = figures.design_paths(str(tmp_path), design=design)
     for key, name in (("corners", corners), ("route", route), ("sdc", sdc)):
         if name is None:
             continue
@@ -113,4 +114,22 @@ def test_missing_report_fails(tmp_path, capsys, missing):
 def test_garbled_report_fails(tmp_path, capsys):
     work = work_home(tmp_path, corners="flow_garbled_slack.rpt")
     assert figures.main([work]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_pair_figures_with_prefix(tmp_path, capsys):
+    work = work_home(tmp_path, corners="flow_fast_worse.rpt", design="lazosc_pair_counter")
+    assert figures.main([work, "--design", "lazosc_pair_counter", "--prefix", "pair_"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {
+        "pair_setup_slack_ns": "1.05",
+        "pair_hold_slack_ns": "-0.015",
+        "pair_route_violations": "2",
+        "pair_derate_pct": "5",
+    }
+
+
+def test_pair_reads_its_own_reports(tmp_path, capsys):
+    work = work_home(tmp_path)
+    assert figures.main([work, "--design", "lazosc_pair_counter", "--prefix", "pair_"]) == 1
     assert capsys.readouterr().out == ""

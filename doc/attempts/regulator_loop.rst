@@ -54,3 +54,9 @@ limiter's gate for 0.28 V, against 0 mV at ss_cold), and the two slow plant pole
 third of it with 50 degrees of margin. A regulator that acts on the bias as well as on the current,
 or a loop with integral action and a start-up clamp, is the next step. It changes the plan of the
 regulator, so it needs the design review that a change of architecture gets.
+
+Withdrawn
+   The regulator lazosc_alc, its benches amp_envelope and alc_set, its rows and its planned filter
+   fault have left the product. Their schematic, layout script and decks stay in the project's
+   history. The amplitude is not regulated, and the swing margin row is out of reach (Attempts, Swing
+   margin at xout).

@@ -48,3 +48,12 @@ With the regulator
    0.451 V at ss_cold and 0.127 V at ff_hot (CI run of this revision, extracted netlists of every
    drawn cell), and that row (regulated_swing_margin) is met. The row here closes once the regulator's loop settles and lazosc_channel carries it
    (Attempts, Amplitude regulation loop).
+
+Out of reach
+   Amplitude regulation, the remaining way to close the row, is withdrawn. Levelling the amplitude by
+   the core current lowers the settled current at ff_hot to about a third, which raises the input
+   noise there from 8.0 nV/rtHz to about 13.8 nV/rtHz, near the specification's 15 nV/rtHz, and cuts
+   the ratio of amplitude to noise 3.5 to 4 times, and no continuous loop met its own rows (Attempts,
+   Amplitude regulation loop and Peaks of xin inside the supply rails, regulated). The row therefore
+   stays printed as unmet and out of reach, with its figure of 22 mV at ff_hot on the extracted
+   netlists of the present design (27 mV on the schematic at attempt 3).
