@@ -13,11 +13,11 @@ all: rtl
 
 rtl: build/rtl/lazosc_counter_cosim.vvp build/rtl/lazosc_pair_counter_cosim.vvp
 
-build/rtl/lazosc_counter_cosim.vvp: rtl/lazosc_counter.sv rtl/lazosc_counter_cosim.sv
+build/rtl/lazosc_counter_cosim.vvp: rtl/lazosc_counter.sv rtl/lazosc_edge_counter.sv rtl/lazosc_counter_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/lazosc_pair_counter_cosim.vvp: rtl/lazosc_pair_counter.sv rtl/lazosc_pair_counter_cosim.sv
+build/rtl/lazosc_pair_counter_cosim.vvp: rtl/lazosc_pair_counter.sv rtl/lazosc_edge_counter.sv rtl/lazosc_pair_counter_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

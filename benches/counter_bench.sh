@@ -4,8 +4,8 @@ set -eu
 out=build/rtl
 mkdir -p "$out"
 
-iverilog -g2012 -o "$out/counter_tb.vvp" benches/counter_tb.sv rtl/lazosc_counter.sv rtl/lazosc_model.sv
-iverilog -g2012 -o "$out/pair_counter_tb.vvp" benches/pair_counter_tb.sv rtl/lazosc_pair_counter.sv
+iverilog -g2012 -o "$out/counter_tb.vvp" benches/counter_tb.sv rtl/lazosc_counter.sv rtl/lazosc_edge_counter.sv rtl/lazosc_model.sv
+iverilog -g2012 -o "$out/pair_counter_tb.vvp" benches/pair_counter_tb.sv rtl/lazosc_pair_counter.sv rtl/lazosc_edge_counter.sv
 
 status=0
 timeout 600 vvp -n "$out/counter_tb.vvp" > "$out/counter_tb.log" || status=$?

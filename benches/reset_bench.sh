@@ -4,7 +4,7 @@ set -eu
 out=build/rtl
 mkdir -p "$out"
 
-iverilog -g2012 -o "$out/reset_tb.vvp" benches/reset_tb.sv rtl/lazosc_counter.sv rtl/lazosc_pair_counter.sv
+iverilog -g2012 -o "$out/reset_tb.vvp" benches/reset_tb.sv rtl/lazosc_counter.sv rtl/lazosc_pair_counter.sv rtl/lazosc_edge_counter.sv
 
 status=0
 timeout 120 vvp -n "$out/reset_tb.vvp" > "$out/reset_tb.log" || status=$?

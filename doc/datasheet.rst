@@ -242,6 +242,142 @@ sdo changes on the falling edge of sclk and is read on the rising edge. The firs
 the shadow copy is taken, before the first rising edge of sclk. Since the read works on the shadow
 copy, a gate that ends during a read never mixes two results; its result is read at the next read.
 
+Matched pair
+------------
+
+lazosc_pair holds two channels and one reference. Channel A reads the coated sensor and channel B the
+uncoated reference sensor of the same design. Both are counted over one gate from one clk_ref, so the
+difference of the two counts cancels what the interface and the gate add in common, and what is left
+is the mismatch of the two channels and their coupling. Each channel has its own supply pair, so that
+neither channel's supply current flows in the other's bond wires, and takes vbn and vbp through its
+own 250 kohm res_high_po bar, which with the channel's limiter gates forms a low-pass filter between
+150 kHz and 300 kHz at each end of the shared bias lines. The settle line is shared.
+
+::
+
+        sensor A                                                 sensor B
+     xin_a   xout_a                                           xin_b   xout_b
+       |       |                                                |       |
+   +---+-------+---+                                        +---+-------+---+
+   | lazosc_amp A  |<-- vbn_a --[250k]--+--[250k]-- vbn_b -->| lazosc_amp B  |
+   |               |<-- vbp_a --[250k]--+--[250k]-- vbp_b -->|               |
+   +---+-----------+                    |                   +-----------+---+
+       |  vdd_a, vss_a       lazosc_ref (vdd, vss):              vdd_b, vss_b |
+   lazosc_squarer A          vbn, vbp, settle                lazosc_squarer B
+       | clk_a                                                      clk_b |
+       +--------------------> lazosc_pair_counter <-----------------------+
+                      (one gate, two dual-edge counters) --> sdo, 52-bit frame
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Supply of the shared reference, 1.7 V to 1.9 V. vss is also the substrate outside the channels
+   * - vdd_a, vss_a
+     - supply
+     - Supply of channel A (amplifier and squarer). vss_a is its guard ring and isolated substrate
+   * - vdd_b, vss_b
+     - supply
+     - Supply of channel B
+   * - en
+     - in
+     - Enable of both channels and the reference, active high
+   * - xin_a, xout_a
+     - analog
+     - Sensor A terminals, as xin and xout of the single channel
+   * - xin_b, xout_b
+     - analog
+     - Sensor B terminals, on channel B's side of the cell
+   * - clk_a, clk_b
+     - out
+     - Squarer outputs, rail to rail, low while en is low. To osc_clk_a and osc_clk_b
+
+vbn and vbp are referred to the reference's vss and vdd and act against each channel's own pins, so
+the three supply pairs must be joined at the package with less than 0.5 mV between them at the
+channels' currents: 1 mV between vss and vss_a moves channel A's limiter current by about 2.7%.
+
+lazosc_pair_counter
+~~~~~~~~~~~~~~~~~~~
+
+The pair counter counts both edges of clk_a and clk_b over one gate timed by clk_ref and latches both
+results together. It keeps the single-channel counter's start, busy, ready, cs_n, sclk and sdo
+protocol, with a 20-bit gate length (up to 1,048,575 cycles, so 1,000,000 gives 1 s), 23-bit edge
+counters and a 24-bit saturating sum for each channel. The gate opens for both channels once both
+edge counters have left their cleared state, or for the running one alone 8 clk_ref cycles after the
+start. A channel whose oscillator is stopped or absent sets its own no_clock and reads 0, and the
+other channel's count is still good.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_ref, rst_n, start, cs_n, sclk
+     - in
+     - 1 each
+     - As for lazosc_counter
+   * - osc_clk_a, osc_clk_b
+     - in
+     - 1 each
+     - Squarer outputs of channels A and B through the input buffers, between 3 MHz and 7 MHz
+   * - gate_cycles
+     - in
+     - 20
+     - Gate length in clk_ref cycles
+   * - busy, ready
+     - out
+     - 1 each
+     - As for lazosc_counter, for both results together
+   * - overflow_a, overflow_b
+     - out
+     - 1 each
+     - An edge counter of that channel carried out, and its count saturated at 2^24 - 1
+   * - no_clock_a, no_clock_b
+     - out
+     - 1 each
+     - That channel's osc_clk was not running when the gate opened, stopped for 4 clk_ref cycles
+       inside the gate, or did not acknowledge the end of the gate within 8 clk_ref cycles
+   * - sdo
+     - out
+     - 1
+     - The 52-bit frame below, first bit first, changing on the falling edge of sclk
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Frame bits, first sent at the top
+     - Field
+   * - 51
+     - no_clock_a
+   * - 50
+     - overflow_a
+   * - 49 to 26
+     - count_a, most significant first
+   * - 25
+     - no_clock_b
+   * - 24
+     - overflow_b
+   * - 23 to 0
+     - count_b, most significant first
+
+To measure, the host sets gate_cycles and holds start high for at least 2 clk_ref cycles, waits for
+busy to rise and then for ready, pulls cs_n low, waits 4 clk_ref cycles, gives 52 sclk pulses and
+samples sdo on each rising edge, then holds cs_n high for at least 4 clk_ref cycles. Each count N is
+the number of edges of both polarities in the gate, 2 f T within one count, so the host forms the
+difference of the two frequencies as f_a - f_b = (N_a - N_b) / (2 T). Its resolution is one count of
+each channel, 1 Hz at a 1 s gate (0.27 ppm of the carrier). The gas reading is the change of
+f_a - f_b from its value in clean air, and the sensors' own difference, 2,000 ppm in the benches,
+drops out of that change.
+
 Electrical characteristics
 --------------------------
 

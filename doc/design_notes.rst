@@ -367,10 +367,10 @@ Read before the result was latched
 Common pull read from a moving bias
    The bias of xin still rises by millivolts per microsecond for tens of microseconds after the start
    and after the supply step, and a frequency taken from the rising crossings of the window's mean
-   level moves with it: about 200 ppm for 1 mV/us at 0.44 V of amplitude. At tt the pair's channels
+   level moves with it: about 100 ppm for 1 mV/us at 0.43 V of amplitude. At tt the pair's channels
    read 61 ppm of pull that way and 42.5 ppm from the mean of the rising and falling crossing
    frequencies, which cancels a linear drift of the level. The pair's pulling bench reads both kinds
-   of crossing.
+   of crossing, and so does the single channel's (Attempts, Common supply pull).
 
 Supply current read too early
    The first pair bench gated from 7 us to 24 us after a release of the arm currents near 88 uA,

@@ -10,7 +10,8 @@ mismatch added cases 38 to 41. Case 42 was found in a reading of the counter's r
 against the reset test. Cases 43 to 45 come from a reading of the plan's amplitude regulator, second
 channel and duty-cycled operation with the built netlists. Cases 46 to 57 come from the readings of the
 plan after the first regulator was measured, after amplitude regulation was withdrawn, and of the
-second matched channel and duty-cycled operation. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
+second matched channel and duty-cycled operation, and cases 58 to 69 from a review of the pair as amended
+(supply pairs, bias filters, its counter, benches and faults) against the specification alone. No simulator was run for the reviews themselves. The figures quoted in the fixes come from single-bench runs of ``signoff sim`` on the
 schematic netlist.
 Each finding below is a failing case with its severity, the fix taken into the design, and the bench,
 row or test that covers it. Where the part is not built yet, the case is carried on the open
@@ -461,6 +462,103 @@ items list.
      - Every pair bench starts near its final amplitude, the crosstalk runs are 20 us a direction and
        the pair's pulling run 92 us, and start-up stays judged on the single channel.
      - CI run time (README)
+   * - 58
+     - A falling-edge counter fed by the rising-edge synchroniser always returns an even count within
+       one of the right one, so against a limit of one count it is caught only at some input phases,
+       and never where f T is a whole number or a whole number and a half.
+     - high, for the fault
+     - The pair counter bench sweeps gates whose f T has a fraction over three frequencies, three duty
+       cycles and eight input phases against the exact edge count of each case, which the fault
+       misses in 52 checks (a patched copy run outside CI).
+     - fault_pair_counter_edge on pair_counter_checks
+   * - 59
+     - A stimulus clock toggled by a fixed delay at 1 ps resolution loses up to 6 ppm over a 1 s gate
+       (84 counts at 7 MHz), so a right counter would fail the 1 s rows.
+     - medium
+     - The pair counter bench computes each edge time from its index, so the frequency is exact, and
+       returns 7,200,000 at 3.6 MHz over 1 s.
+     - pair_counter_1s_a and _b, pair_counter_carry_a and _b
+   * - 60
+     - The pair's pulling windows sit 20 us to 40 us after the step, inside the 17.7 us envelope
+       relaxation, so each channel's pull is not fully settled, and a drift that differs between the
+       channels through mismatch enters the differential figure.
+     - medium
+     - Not fixed in CI, where the run is kept to 92 us. Each frequency is the mean of the rising and
+       falling crossing frequencies, which removes the bias drift's share. With the supply held at
+       1.8 V the same windows read -3.4 ppm of each channel at 27 C, -19.0 ppm at -20 C and +14.5 ppm
+       at 70 C, so each channel's printed pull carries that much settling, and 0.07 ppm to 0.42 ppm on
+       the difference (make pair-drift, nominal runs), which is the floor of the judged figure. The
+       mismatch samples judge what is left.
+     - pair_diff_pull, pair_diff_pull_mismatch
+   * - 61
+     - An arm current released while the settle switch still shorts xin to xout discharges through the
+       switch, so a pair bench would turn into a partial start-up.
+     - medium
+     - Every pair bench starts from the operating point with the reference running and settle low,
+       and the pair bench refuses a run that starts with settle high or vbn under 0.3 V.
+     - pair, crosstalk, pair_pulling
+   * - 62
+     - Nothing shows that the crosstalk bench resolves microvolts on nodes near 0.9 V, 200 times under
+       the default Newton tolerance, so a numerical floor could fail a good pair or hide a bad one.
+     - medium
+     - Before the bias filters, the drawn pair at ff_hot read 9.84 uV into the quiet channel with gear
+       integration and 9.78 uV with the trapezoidal rule and the supply inductors at 1 pH, and the
+       schematic pair 9.59 uV. A known-answer run at tt with 1 fF added between xin_a and xin_b read
+       66.6 uV and 3.54 ppm a direction, against a hand estimate of about 3.4 ppm (``signoff sim`` of
+       a copy of the crosstalk deck, schematic pair, not in CI).
+     - crosstalk; runs recorded in Design notes, Pair
+   * - 63
+     - The capacitance-only extraction has no element between the substrates of the two channels, so
+       two guard rings abutted would read the same lock range as two rings far apart.
+     - medium
+     - Not fixed. The bench says that the substrate is extracted as capacitance only, and the MIM
+       bottom plates of C1 and C2 are on each channel's own ground, which keeps the largest plate
+       capacitance off the shared substrate. A substrate resistance network is not simulated.
+     - crosstalk on the drawn pair (lock_range), with the limitation stated
+   * - 64
+     - Over a 10 us gate the two channels' counts differ by 0.15, so a swap of clk_a and clk_b or of
+       the two words in the frame would pass the pair bench.
+     - medium
+     - The counter bench drives the channels at different frequencies together, and its exact counts
+       from 10 ms on differ by 7 to 720 counts between the channels. The frame decoding of the pair
+       bench has its own test with unequal counts in both orders.
+     - pair_counter_10ms_a to pair_counter_1s_b; tests/test_pair_post.py
+   * - 65
+     - Ten mismatch samples of a 92 us pair run and the pair's other benches may take CI past its aim.
+     - medium
+     - Runs start near the final amplitude and signoff runs the samples side by side. The CI time and
+       the longest run are recorded in the README.
+     - CI run time
+   * - 66
+     - Read literally, a supply current taken as the mean of the three supplies gives a third of the
+       total, and 1 pF loads on clk_a and clk_b would add 6.7 uA each.
+     - medium
+     - The bench's figure is the sum of the three supplies' currents averaged over the gate. The 1 pF
+       pin loads are on xin and xout only, and each clk drives the counter's input buffer.
+     - pair_supply_current
+   * - 67
+     - The shared reference has no disabled-current row, so a start-up device left on with en low
+       would pass every pair row.
+     - low
+     - A row of 0.1 uA on the reference's own supply pin with en low.
+     - pair_disabled_ref
+   * - 68
+     - The counter's overflow flag could never be set if the edge counters wrapped, and three sequences
+       were not checked: one channel starting during the other's lone gate, both inputs absent, and a
+       channel stopping inside a gate.
+     - low
+     - The edge counters carry into overflow and the sum saturates; the bench drives 8.5 MHz over the
+       longest gate, where channel a saturates and channel b stays exact, and covers both inputs
+       absent, a stop inside the gate and late starts of 4 us and 12 us.
+     - pair_counter_checks
+   * - 69
+     - vbn and vbp are referenced to the reference's vss and vdd but act against each channel's own
+       supply pins, so a difference between the pins moves that channel's limiter current by about
+       2.7% per millivolt on the NMOS side.
+     - low
+     - The datasheet asks that the three supply pairs be joined at the package with less than 0.5 mV
+       between them at the channels' currents.
+     - Datasheet, Pins
 
 Checked and found to hold
 -------------------------

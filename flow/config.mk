@@ -9,7 +9,7 @@ export DESIGN_NAME = $(LAZOSC_DESIGN)
 export DESIGN_NICKNAME = $(LAZOSC_DESIGN)
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(LAZOSC_ROOT)/rtl/$(LAZOSC_DESIGN).sv
+export VERILOG_FILES = $(LAZOSC_ROOT)/rtl/$(LAZOSC_DESIGN).sv $(LAZOSC_ROOT)/rtl/lazosc_edge_counter.sv
 export SDC_FILE = $(LAZOSC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

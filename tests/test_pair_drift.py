@@ -34,6 +34,17 @@ def test_drifts_are_taken_against_27c_of_the_same_sample(tmp_path):
     assert rows[("_sample_1", -20)] == pytest.approx((10, 0, 10), abs=1e-6)
 
 
+def test_swept_parameter_in_the_folder_names(tmp_path):
+    for corner, shift in (("tt_27c", 0), ("tt_m20c", 20e-6), ("tt_70c", -20e-6)):
+        write_run(tmp_path, corner + "_vstep_0.0", 3.72e6 * (1 + shift), 3.7274e6)
+        write_run(tmp_path, corner + "_vstep_0.0_sample_2", 3.72e6, 3.7274e6 * (1 + shift))
+    rows = {(pair_drift.sample_number(tail), temperature): value
+            for tail, temperature, value in pair_drift.drift_rows(str(tmp_path))}
+    assert rows[(-1, -20)][0] == pytest.approx(20, abs=1e-6)
+    assert rows[(2, 70)][1] == pytest.approx(-20, abs=1e-6)
+    assert rows[(2, -20)][0] == pytest.approx(0, abs=1e-6)
+
+
 def test_missing_run_is_recorded_as_a_failure(tmp_path):
     write_run(tmp_path, "tt_27c", 3.72e6, 3.7274e6)
     write_run(tmp_path, "tt_m20c", 3.72e6, 3.7274e6)

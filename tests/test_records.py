@@ -43,3 +43,14 @@ def test_read_parameters(tmp_path):
         records.read_parameters(path)
     with pytest.raises(MeasureError):
         records.read_parameters(tmp_path / "missing.txt")
+
+
+def test_model_tables_keep_the_pair_drift_section(tmp_path):
+    sweep, supply = records.parse_records(TEXT)
+    rst = tmp_path / "records.rst"
+    rst.write_text("Model records\n=============\n\nold tables\n\n" + records.DRIFT_HEADING + "\n"
+                   + "=" * len(records.DRIFT_HEADING) + "\n\ndrift table\n")
+    records.write_outputs(sweep, supply, str(tmp_path), str(rst), "`make records`")
+    text = rst.read_text()
+    assert "old tables" not in text and "74757" in text
+    assert text.count(records.DRIFT_HEADING) == 1 and text.rstrip().endswith("drift table")

@@ -3,6 +3,7 @@ transistor oscillation to compare with. Run by signoff as a command bench."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -18,123 +19,40 @@ C0 = 2e-12
 F_GUESS = 3.72e6
 SUPPLY_STEP = 0.05
 DRIVE_AMPLITUDES = (0.25, 0.45, 0.7)
-LARGE_SIGNAL_STOP = 30e-6
-LARGE_SIGNAL_WINDOW = 8e-6
-OSCILLATION_STOP = 70e-6
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+PATH_TOKENS = ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST", "$ROOT")
 
-NETWORK = """.include {header}
-.include {netlist}
-.include {root}/spice/lazosc_squarer.spice
-.include {root}/benches/counter_buffer.spice
 
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
+def fill_deck(text, paths, parameters):
+    """A model deck with its path tokens replaced and each named parameter set. Every token must
+    appear in the deck, and each parameter must be set exactly once on the deck's .param lines."""
+    for token in PATH_TOKENS:
+        if token not in text:
+            raise RuntimeError(f"the deck does not hold {token}")
+        text = text.replace(token, paths[token])
+    lines = text.split("\n")
+    for name, value in parameters.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise RuntimeError(f"the value of {name} is not finite")
+        setting = re.compile(rf"(?<!\w){re.escape(name)}\s*=\s*\S+", re.IGNORECASE)
+        found = [(index, match) for index, line in enumerate(lines) if re.match(r"\.param\s", line, re.IGNORECASE)
+                 for match in setting.finditer(line)]
+        if len(found) != 1:
+            raise RuntimeError(f"the deck sets {name} {len(found)} times on its .param lines, not once")
+        index, match = found[0]
+        lines[index] = lines[index][:match.start()] + f"{name}={value!r}" + lines[index][match.end():]
+    return "\n".join(lines)
 
-* reference, amplifier, squarer, counter input buffer and pin loads, as in the channel
-xref vdd 0 en vbn vbp settle lazosc_ref
-xamp vdd 0 vbn vbp settle xin xout lazosc_amp
-xsquarer vdd 0 en xin clk lazosc_squarer
-xload clk 0 vdd out counter_buffer
-cout out 0 5f
-cvbn vbn 0 15f
-cvbp vbp 0 15f
-csettle settle 0 5f
-cxin xin 0 1p
-cxout xout 0 1p
 
-.param vbn_guess=0.45
-.nodeset v(vbn)={{vbn_guess}} v(vbp)={{vdd-1}} v(settle)=0 v(xref.nr)=0.07 v(xref.started)={{vdd}} v(xref.kb)=0 v(xref.flagn)={{vdd}}
-"""
-
-# the operating point is solved again from other guesses of vbn where one lands with the reference off
-OPERATING_POINT = """set found = 0
-foreach guess 0.45 0.4 0.5 0.55 0.35 0.6 0.65
-  if $found = 0
-    alterparam vbn_guess = $guess
-    reset
-    op
-    if (v(settle) < v(vdd)/2) & (v(vbn) > 0.3)
-      set found = 1
-    end
-  end
-end
-if $found = 0
-  echo no operating point with the reference running
-  quit 1
-end
-"""
-
-SMALL_SIGNAL = """model bench: open-circuit impedances of the amplifier network
-{network}
-iin 0 xin dc 0 ac 0
-iout 0 xout dc 0 ac 0
-
-.control
-{supplies}
-.endc
-.end
-"""
-
-SMALL_SIGNAL_STEP = """alterparam vdd = {vdd}
-{operating_point}
-alter @iin[acmag] = 1
-alter @iout[acmag] = 0
-ac lin 1 {frequency} {frequency}
-let z11_re_{tag} = real(v(xin))
-let z11_im_{tag} = imag(v(xin))
-let z21_re_{tag} = real(v(xout))
-let z21_im_{tag} = imag(v(xout))
-print z11_re_{tag} z11_im_{tag} z21_re_{tag} z21_im_{tag}
-alter @iin[acmag] = 0
-alter @iout[acmag] = 1
-ac lin 1 {frequency} {frequency}
-let z12_re_{tag} = real(v(xin))
-let z12_im_{tag} = imag(v(xin))
-let z22_re_{tag} = real(v(xout))
-let z22_im_{tag} = imag(v(xout))
-print z12_re_{tag} z12_im_{tag} z22_re_{tag} z22_im_{tag}
-"""
-
-LARGE_SIGNAL = """model bench: the amplifier network driven by a sine current in place of the motional arm
-{network}
-c0 xin xout {c0}
-.param drive=0
-binj xout xin i = {{drive * min(time / 2u, 1) * sin(2 * pi * {frequency} * time)}}
-
-.control
-save v(xin) v(xout) v(clk)
-{runs}
-.endc
-.end
-"""
-
-LARGE_SIGNAL_RUN = """alterparam drive = {drive}
-{operating_point}
-tran 0.5n {stop} {start} 0.5n
-set wr_singlescale
-wrdata large_{index}.dat v(xin) v(xout) v(clk)
-"""
-
-OSCILLATION = """model bench: transistor oscillation started near its final amplitude
-{network}
-.include {root}/benches/sensor.spice
-xsensor xin xout lazosc_sensor tkick=0.2u ikick={kick}
-
-.control
-save v(xin) v(clk)
-{operating_point}
-tran 0.5n {stop} 0 0.5n
-set wr_singlescale
-wrdata oscillation.dat v(xin) v(clk)
-.endc
-.end
-"""
+def model_deck(name, paths, parameters):
+    with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
+        return fill_deck(handle.read(), paths, parameters)
 
 
 def run_spice(folder, name, deck):
@@ -150,13 +68,11 @@ def run_spice(folder, name, deck):
     return text
 
 
-def small_signal(folder, network, vdd):
+def small_signal(folder, paths, vdd):
     supplies = {"low": vdd - SUPPLY_STEP, "high": vdd + SUPPLY_STEP, "nom": vdd}
-    steps = "\n".join(
-        SMALL_SIGNAL_STEP.format(vdd=value, tag=tag, frequency=F_GUESS, operating_point=OPERATING_POINT)
-        for tag, value in supplies.items()
-    )
-    text = run_spice(folder, "small_signal", SMALL_SIGNAL.format(network=network, supplies=steps))
+    parameters = {f"supply_{tag}": value for tag, value in supplies.items()}
+    parameters["frequency"] = F_GUESS
+    text = run_spice(folder, "small_signal", model_deck("small_signal", paths, parameters))
     omega = 2 * math.pi * F_GUESS
     networks = {}
     for tag in supplies:
@@ -177,17 +93,14 @@ def drive_currents(network):
     return [amplitude / abs(v_in) for amplitude in DRIVE_AMPLITUDES]
 
 
-def large_signal(folder, network, small):
+def large_signal(folder, paths, small):
     currents = drive_currents(small)
-    runs = "\n".join(
-        LARGE_SIGNAL_RUN.format(drive=current, index=index, operating_point=OPERATING_POINT,
-                                stop=LARGE_SIGNAL_STOP, start=LARGE_SIGNAL_STOP - LARGE_SIGNAL_WINDOW)
-        for index, current in enumerate(currents)
-    )
-    run_spice(folder, "large_signal", LARGE_SIGNAL.format(network=network, c0=C0, frequency=F_GUESS, runs=runs))
+    parameters = {"frequency": F_GUESS, "static_capacitance": C0}
+    parameters.update({f"drive_{index}": current for index, current in enumerate(currents, start=1)})
+    run_spice(folder, "large_signal", model_deck("large_signal", paths, parameters))
     yf = small["yf"] + 1j * small["omega"] * C0
     points = []
-    for index, current in enumerate(currents):
+    for index, current in enumerate(currents, start=1):
         data = measure.read_wrdata(os.path.join(folder, f"large_{index}.dat"), ["xin", "xout", "clk"])
         v_in = params.phasor(data["time"], data["xin"], F_GUESS)
         v_out = params.phasor(data["time"], data["xout"], F_GUESS)
@@ -254,6 +167,7 @@ def run_model(folder, values, plusargs=(), timeout=600):
     options = [f"-Pmodel_tb.{name}={float(value)!r}" for name, value in values.items()]
     compile_command = ["iverilog", "-g2012", "-o", binary, *options,
                        os.path.join(ROOT, "rtl/lazosc_model.sv"), os.path.join(ROOT, "rtl/lazosc_counter.sv"),
+                       os.path.join(ROOT, "rtl/lazosc_edge_counter.sv"),
                        os.path.join(ROOT, "benches/model_tb.sv")]
     compiled = subprocess.run(compile_command, capture_output=True, text=True)
     with open(os.path.join(folder, "model_compile.log"), "w") as log:
@@ -281,9 +195,8 @@ def kick_current(points, amplitude):
     return float(currents[-1] + slope * (amplitude - amplitudes[-1]))
 
 
-def oscillation(folder, network, kick, frequency, vdd):
-    run_spice(folder, "oscillation", OSCILLATION.format(network=network, root=ROOT, kick=kick,
-                                                          operating_point=OPERATING_POINT, stop=OSCILLATION_STOP))
+def oscillation(folder, paths, kick, frequency, vdd):
+    run_spice(folder, "oscillation", model_deck("oscillation", paths, {"kick": kick}))
     data = measure.read_wrdata(os.path.join(folder, "oscillation.dat"), ["xin", "clk"])
     time, xin = measure.window(data["time"], data["xin"], 0.5e-6, data["time"][-1])
     centres, envelope = detrended_envelope(time, xin, 1.0 / frequency)
@@ -299,10 +212,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    network = NETWORK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    paths = {"$SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "$SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
+             "$ROOT": ROOT}
 
-    small = small_signal(folder, network, vdd)
-    points = large_signal(folder, network, small["nom"])
+    small = small_signal(folder, paths, vdd)
+    points = large_signal(folder, paths, small["nom"])
     trip, delay = squarer(points[1], vdd)
     values = model_options(small, points, trip, delay, vdd)
     with open(os.path.join(folder, "parameters.txt"), "w") as handle:
@@ -320,7 +234,7 @@ def main():
         return 0
 
     kick = kick_current(points, result["amplitude_v"])
-    f_transistor, final, settled = oscillation(folder, network, kick, result["f_model_hz"], vdd)
+    f_transistor, final, settled = oscillation(folder, paths, kick, result["f_model_hz"], vdd)
     print(f"f_transistor_hz = {f_transistor:.1f}")
     print(f"# transistor amplitude {final:.4f} V at xin, within 2% from {settled * 1e6:.2f} us")
     print(f"agreement_ppm = {abs(measure.ppm(result['f_model_hz'], f_transistor)):.1f}")

@@ -38,16 +38,20 @@ def read_frequencies(path):
 
 
 def samples(folder):
-    """Sample suffixes that a run holds at the reference corner: '' for the nominal run."""
-    suffixes = []
+    """Folder-name tails that a run holds at the reference corner, nominal first. A tail carries the
+    swept parameter (_vstep_0.0) and the sample (_sample_3) that signoff adds to the corner's name."""
+    tails = []
     for name in sorted(os.listdir(folder)):
-        if name == REFERENCE:
-            suffixes.append("")
-        elif name.startswith(REFERENCE + "_sample_"):
-            suffixes.append(name[len(REFERENCE):])
-    if not suffixes:
+        if name == REFERENCE or name.startswith(REFERENCE + "_"):
+            tails.append(name[len(REFERENCE):])
+    if not tails:
         raise MeasureError(f"{folder} holds no run at {REFERENCE}")
-    return sorted(suffixes, key=lambda suffix: int(suffix.rsplit("_", 1)[1]) if suffix else -1)
+    return sorted(tails, key=sample_number)
+
+
+def sample_number(tail):
+    match = re.search(r"_sample_(\d+)$", tail)
+    return int(match.group(1)) if match else -1
 
 
 def drift_rows(folder):
@@ -75,9 +79,11 @@ def drift_rows(folder):
 def section(rows, command):
     lines = [HEADING, "=" * len(HEADING), "",
              f"Written by tools/pair_drift.py from ``{command}``, on the extracted amplifier, reference and",
-             "squarer stages, with the pair's wiring as estimated in its schematic. Both channels run at 1.8 V",
-             "with their sensors 2,000 ppm apart, and each frequency is read from xin over 72 us to 92 us after",
-             "the arms are released near their final current. Drifts are against 27 C of the same sample.",
+             "squarer stages joined by the pair's schematic, so the drawn pair's own wiring is left out. Both",
+             "channels run at 1.8 V with their sensors 2,000 ppm apart, and each frequency is read from xin",
+             "over 72 us to 92 us after the arms are released near their final current, as the mean of the",
+             "rising and falling crossing frequencies. Drifts are against 27 C of the same sample, and the",
+             "sensor model has no temperature coefficient, so the difference column is the interface's own.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -88,7 +94,8 @@ def section(rows, command):
              "     - Channel b (ppm)",
              "     - Difference (ppm)"]
     for suffix, temperature, value in rows:
-        name = "nominal" if not suffix else suffix.rsplit("_", 1)[1]
+        number = sample_number(suffix)
+        name = "nominal" if number < 0 else str(number)
         lines.append(f"   * - {name}")
         lines.append(f"     - {'' if temperature is None else temperature}")
         if isinstance(value, str):
@@ -121,7 +128,7 @@ def main():
         return 1
     replace_section(rst, section(rows, command))
     for suffix, temperature, value in rows:
-        print(suffix or "nominal", temperature, value)
+        print(sample_number(suffix), temperature, value)
     return 0 if all(not isinstance(value, str) for _, _, value in rows) else 1
 
 

@@ -1,13 +1,16 @@
-"""Supply pulling of the oscillation frequency from the waveform that the pulling deck writes."""
+"""Supply pulling of the oscillation frequency from the waveforms that the pulling deck writes."""
 
 import argparse
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lazosc_measure as measure  # noqa: E402
+from channel_post import detrended_envelope  # noqa: E402
+from model_params import two_edge_frequency  # noqa: E402
+
+ENVELOPE_TOLERANCE = 0.01
+DRIFT_TOLERANCE_PPM = 3.0
 
 
 def window_frequency(time, value, start, stop):
@@ -23,6 +26,30 @@ def pull_ppm(data, before, after):
     return f_low, f_high, abs(measure.ppm(f_high, f_low))
 
 
+def settled_frequency(data, start, stop, period):
+    """Mean of the rising and falling crossing frequencies over the window, provided that the
+    envelope moves by ENVELOPE_TOLERANCE or less of its mean there and the two halves of the window
+    agree within DRIFT_TOLERANCE_PPM. The mean of xin still moves by millivolts over the window,
+    which the rising crossings alone would read as a frequency."""
+    time, xin = measure.window(data["time"], data["xin"], start, stop)
+    _, envelope = detrended_envelope(time, xin, period)
+    if envelope.size < 4:
+        raise measure.MeasureError("fewer than four periods in the window")
+    level = envelope.mean()
+    spread = (envelope.max() - envelope.min()) / level
+    if spread > ENVELOPE_TOLERANCE:
+        raise measure.MeasureError(f"the envelope moves by {100 * spread:.2f}% in the window")
+
+    def frequency(first, last):
+        return two_edge_frequency(time, xin, measure.mean_value(time, xin, first, last), first, last)
+
+    middle = 0.5 * (start + stop)
+    drift = measure.ppm(frequency(middle, stop), frequency(start, middle))
+    if abs(drift) > DRIFT_TOLERANCE_PPM:
+        raise measure.MeasureError(f"the frequency drifts by {drift:.2f} ppm across the window")
+    return frequency(start, stop)
+
+
 def pair(text):
     start, stop = (float(field) for field in text.split(","))
     if not stop > start:
@@ -31,13 +58,20 @@ def pair(text):
 
 
 def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     parser = argparse.ArgumentParser()
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulling.dat"))
-    parser.add_argument("--before", type=pair, required=True, help="start,stop in seconds at 1.7 V")
-    parser.add_argument("--after", type=pair, required=True, help="start,stop in seconds at 1.9 V")
+    parser.add_argument("--low", default=os.path.join(folder, "pulling_0.dat"), help="waveform at 1.7 V")
+    parser.add_argument("--high", default=os.path.join(folder, "pulling_1.dat"), help="waveform at 1.9 V")
+    parser.add_argument("--window", type=pair, required=True, help="start,stop in seconds, in each run")
     args = parser.parse_args()
     try:
-        f_low, f_high, pulled = pull_ppm(measure.read_wrdata(args.data, ["xin"]), args.before, args.after)
+        low = measure.read_wrdata(args.low, ["xin"])
+        high = measure.read_wrdata(args.high, ["xin"])
+        # the period only sets the envelope's bins, so a rough frequency serves
+        period = 1.0 / window_frequency(low["time"], low["xin"], *args.window)
+        f_low = settled_frequency(low, *args.window, period)
+        f_high = settled_frequency(high, *args.window, period)
+        pulled = abs(measure.ppm(f_high, f_low))
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lazosc_measure import MeasureError  # noqa: E402
 from model_bench import run_model  # noqa: E402
+from pair_drift import HEADING as DRIFT_HEADING  # noqa: E402
 
 LM_LINE = re.compile(r"^lm_sweep (-?\d+\.\d) (\d+)$")
 SUPPLY_LINE = re.compile(r"^supply_step (\d+) (\d\.\d\d) (\d+)$")
@@ -107,6 +108,14 @@ def write_outputs(sweep, supply, folder, rst, source):
     ]
     for gate, vdd, count in supply:
         lines += [f"   * - {gate}", f"     - {vdd:.2f}", f"     - {count}"]
+    # the pair drift record shares the file and is written by its own script
+    try:
+        with open(rst) as handle:
+            old = handle.read().splitlines()
+    except FileNotFoundError:
+        old = []
+    if DRIFT_HEADING in old:
+        lines += [""] + old[old.index(DRIFT_HEADING):]
     with open(rst, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -26,21 +26,48 @@ sets the smallest frequency shift, and so the smallest adsorbed mass, that can b
                 sqbuf: inverters)                 19-bit latch, serial port)
 ```
 
-The amplitude regulator lazosc_alc senses xin and, once the amplitude reaches its set point, pulls the
-bottom limiter's gate (vbc) down from vbn. It is drawn and judged on its own and with the oscillator,
-but lazosc_channel does not wire it in yet, so in the channel the bottom limiter still takes vbn.
+lazosc_pair reads two sensors of one design over one gate, so that the difference of the two counts
+cancels what the interface and the gate add in common: the pulling through the load capacitors, the
+amplifier's phase, and their drift with temperature and supply. Channel A carries the coated membrane
+and channel B the uncoated reference. One reference serves both channels, each channel has its own
+supply pair, and each channel takes vbn and vbp through its own 250 kohm bar, which with that
+channel's limiter gates keeps each channel's ripple off the shared bias lines.
+
+```
+        sensor A                                                 sensor B
+     xin_a   xout_a                                           xin_b   xout_b
+       |       |                                                |       |
+   +---+-------+---+                                        +---+-------+---+
+   | lazosc_amp A  |<-- vbn_a --[250k]--+--[250k]-- vbn_b -->| lazosc_amp B  |
+   |               |<-- vbp_a --[250k]--+--[250k]-- vbp_b -->|               |
+   +---+-----------+                    |                   +-----------+---+
+       |  vdd_a, vss_a       lazosc_ref (vdd, vss):              vdd_b, vss_b |
+   lazosc_squarer A          vbn, vbp, settle                lazosc_squarer B
+       | clk_a                                                      clk_b |
+       +--------------------> lazosc_pair_counter <-----------------------+
+                      (one gate, two dual-edge counters) --> sdo, 52-bit frame
+```
+
+The amplitude is not regulated. It follows the limiter current against the critical
+transconductance, from 0.27 V at xin at ss_cold to 0.55 V at ff_hot, the largest that each corner's
+current gives. Levelling it by the core current would lower the settled current at ff_hot to about a
+third and raise the input noise there from 8.0 nV/rtHz to about 13.8 nV/rtHz, near the
+specification's 15 nV/rtHz, while the ratio of amplitude to noise fell 3.5 to 4 times, and no
+continuous regulator both settled in time and stayed stable at every corner, because the plant has two
+slow poles (the envelope and the amplifier's own self-bias). The regulator that was built and drawn
+has therefore left the product, and its history is in Attempts (`doc/attempts/`). Every row of the
+specification holds at ff_hot. The project's swing-margin row, 22 mV at ff_hot against 0.1 V, stays
+printed as unmet and out of reach.
 
 ## Results
 
-The amplifier, the reference, both squarer stages and the amplitude regulator (lazosc_alc) are drawn,
-and every bench simulates their extracted netlists: Magic's capacitance extraction with the sidewall
-capacitance of the poly resistor bars added (`make extracted`). signoff marks a row "on the schematic"
-wherever its bench holds the counter input buffer, a kit cell given as a schematic.
-
-The regulator is built, drawn and judged on its own and in the regulated oscillator bench
-(amp_envelope), but lazosc_channel does not wire it in yet, because its loop still rings at ss_cold and
-overshoots by about 20% (Attempts, Amplitude regulation loop). The channel benches below therefore run
-the amplifier unregulated, as before.
+The amplifier, the reference, both squarer stages and the pair are drawn. Every bench of
+`signoff/lazosc.toml` simulates the extracted netlists of the four leaf cells: Magic's capacitance
+extraction with the sidewall capacitance of the poly resistor bars added (`make extracted`). The pair
+benches there join those cells by the pair's schematic, so the pair's own wiring is left out and its
+four filter bars are schematic devices, and the drawn pair's own configuration runs the crosstalk bench on the flat
+extraction of the whole pair. signoff marks a row "on the schematic" wherever its bench holds the
+counter input buffer, a kit cell given as a schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
 |---|---|---|---|---|---|---|
@@ -61,12 +88,6 @@ the amplifier unregulated, as before.
 | ref_loop_gain | 0.7 V/V or less | 0.333 | 0.340 | 0.331 | extracted | yes |
 | supply_pulling (stretch) | 200 ppm or less | 96.6 | 45.4 | 37.4 | extracted | yes |
 | swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.160 | 0.409 | 0.022 | extracted | no, open |
-| regulated_amplitude (amp_envelope, settled at xin) | 0.23 V to 0.32 V | 0.261 | 0.222 | 0.305 | extracted | no, open |
-| regulated_xin_margin (peaks of xin inside the supply rails) | 0.1 V or more | 0.184 | 0.411 | -0.010 | extracted | no, open |
-| regulated_swing_margin (xout inside the virtual rails) | 0.1 V or more | 0.317 | 0.451 | 0.127 | extracted | yes |
-| envelope_overshoot | 10% or less | 21.6 | 10.7 | 21.7 | extracted | no, open |
-| envelope_ripple (last 20 us) | 1% or less | 2.13 | 7.81 | 0.46 | extracted | no, open |
-| regulator_ok (ok high once settled) | 1 | 1 | 1 | 1 | extracted | yes |
 | ref_enable_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | ref_ramp_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | top_limiter_ratio (a row of the project, worst of 30) | 1.1 or more | 1.45 | 1.33 | 1.52 | extracted | yes |
@@ -99,7 +120,6 @@ kind analog, in the same CI run:
 | lazosc_ref | 6,381 um2 | ref_enable, us | 2.28 | 2.88 | 1.87 | 0, 0 | match |
 | lazosc_sqin | 25,109 um2 | duty_cycle (worst of three amplitudes), % | 49.63 | 49.36 | 50.88 | 0, 0 | match |
 | lazosc_sqbuf | 86 um2 | duty_cycle (worst of three amplitudes), % | 49.62 | 49.32 | 51.40 | 0, 0 | match |
-| lazosc_alc | 12,629 um2 | set_amplitude (5 mV of cut), V | 0.235 | 0.217 (open) | 0.257 | 0, 0 | match |
 
 In the analog configurations the other cells are their schematics. Every drawn cell also passes the
 lef check on the abstract view that Magic writes from its GDS (`make lef`). The pictures of the drawn
@@ -113,14 +133,10 @@ LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resi
 synchroniser, caught by counter_checks with 36 failed checks, through the gates whose f T has a
 fraction).
 
-The fault planned for the regulator (its filter capacitor ten times its value, aimed at the overshoot
-row) is not planted, because that row is missed on the clean design.
-
 Only SIGNOFF PASS is signed off. Every row of the specification is built and met. The project's own
-swing_margin row is missed at ff_hot while the channel runs unregulated, and the regulator's rows
-(regulated amplitude at ss_cold, peaks of xin at ff_hot, overshoot, ripple, and the regulator's set
-amplitude at ss_cold) are missed. They stay open in `signoff/pending` with their recorded attempts
-(Attempts, in `doc/attempts/`), so the verdicts of lazosc and lazosc_alc are SIGNOFF OPEN.
+swing_margin row is missed at ff_hot and stays open in `signoff/pending` as out of reach, with its
+analysis and recorded attempts (Attempts, in `doc/attempts/`), so the verdict of lazosc is SIGNOFF
+OPEN. Duty-cycled operation of the pair is not built yet and is listed there too.
 
 ## Use
 
@@ -148,22 +164,24 @@ CI, `make flow` runs the counter through the kit's stock OpenROAD flow into `bui
 CI, `make crossings` runs the block benches at the crossings of the corners, on the schematic and on
 the extracted netlists, and `python3 crossings/report.py` writes their tables into
 `doc/crossings.rst`. `make device-cells` checks each device of the drawing functions alone in DRC and
-LVS.
+LVS. `make pair-drift` runs the pair's pulling bench with the supply held at 1.8 V at -20 C, 27 C and
+70 C over fixed-seed mismatch samples, and writes its table into Model records.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_alc`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer` and `lazosc_channel` |
-| `layout/` | klayout.db drawing of the five drawn cells, the device-drawing functions that they share, the device test cells, the picture script and Magic's abstract-view script |
-| `rtl/` | `lazosc_counter`, its cosimulation wrapper for ngspice's d_cosim, and `lazosc_model`, the real-number model of sensor, oscillator and squarer |
+| `spice/` | One subcircuit a block: `lazosc_ref`, `lazosc_amp`, `lazosc_sqin`, `lazosc_sqbuf`, and the parents `lazosc_squarer`, `lazosc_channel` and `lazosc_pair` |
+| `layout/` | klayout.db drawing of the four drawn cells and of the pair, the device-drawing functions that they share, the device test cells, the picture script and Magic's abstract-view script |
+| `rtl/` | `lazosc_counter` and `lazosc_pair_counter` with their cosimulation wrappers for ngspice's d_cosim, and `lazosc_model`, the real-number model of sensor, oscillator and squarer |
 | `benches/` | ngspice decks, one a bench, the sensor model, the counter input buffer and the limiter load of the reference; Icarus testbenches of the counter, the reset test and the model, with their scripts |
-| `tools/` | Measurements of the transient benches (channel, pulling, regulated envelope), the model bench, the model records and the sidewall addition to the extraction, with their tests in `tests/` |
-| `flow/` | OpenROAD flow settings, constraints and hooks of the counter, its script and bench, and the report parser |
+| `tools/` | Measurements of the transient benches (channel, pulling, pair, crosstalk, pair pulling), the model bench, the model records, the pair drift record and the sidewall addition to the extraction, with their tests in `tests/` |
+| `flow/` | OpenROAD flow settings, constraints and hooks of both counters, the script and bench, and the report parser |
 | `datasheet/` | Benches and plot script of the datasheet's curves |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `crossings/` | Configuration of the crossings run outside CI, and the script that writes its tables |
+| `drift/` | Configuration of the pair drift record run outside CI (`make pair-drift`) |
 | `doc/` | Datasheet, design review, design notes, crossings, model records, recorded attempts, layout pictures and curves |
 
 ## Counter port
@@ -188,3 +206,19 @@ clk_ref cycles after the start is accepted and never before osc_clk runs. A resu
 both edge counters have acknowledged the end of the gate, or after the timeout, whatever the state of
 cs_n. A read takes a copy of the latch when cs_n falls, so a gate that ends
 during a read never mixes two results.
+
+## Pair counter port
+
+lazosc_pair_counter keeps the ports and the protocol of lazosc_counter for both channels at once,
+with osc_clk_a and osc_clk_b in place of osc_clk, a 20-bit gate_cycles (1,000,000 gives 1 s), and
+overflow_a, no_clock_a, overflow_b and no_clock_b in place of overflow and no_clock. Each channel has
+23-bit edge counters and a 24-bit saturating sum, both results are latched together, and a channel
+whose oscillator is stopped or absent sets its own no_clock and reads 0 while the other's count stays
+good. A read takes 52 bits: no_clock_a, overflow_a, count_a MSB first, then the same for channel B.
+
+Both counts N_a and N_b come from one gate of T seconds, so the host forms the difference of the two
+frequencies as f_a - f_b = (N_a - N_b) / (2 T), with one count of each channel as its resolution
+(1 Hz at a 1 s gate). The gas reading is the change of that difference from its value in clean air,
+and the sensors' own difference drops out of it. The three supply pairs of lazosc_pair must be joined
+at the package with less than 0.5 mV between them at the channels' currents, because vbn and vbp are
+referred to the reference's own pins.
