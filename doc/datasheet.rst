@@ -624,7 +624,10 @@ Settle
    a switch shorts xin to xout, so that the inverter's bias reaches its operating point at once
    instead of charging C1t through Rf. When the flag falls the
    switch opens and the oscillation grows from the motional arm's thermal level, reaching 90% of its
-   final amplitude within 64 us to 82 us.
+   final amplitude within 64 us to 82 us. The bypass of each virtual rail charges through the
+   limiters for about 80 us after en, and until then each channel draws about a quarter more than
+   its settled current (15.6 uA against 12.4 uA for a channel of the pair at tt, from a pair run
+   started at an en edge, ``signoff sim`` outside CI).
 
 Oscillating
    The bottom limiter sets the core current, and the top limiter, at 1.3 times or more of it, stays
@@ -649,7 +652,7 @@ regulation loop and Peaks of xin inside the supply rails, regulated).
 Layout
 ------
 
-The amplifier, the reference and both squarer stages are drawn by klayout.db scripts
+The amplifier, the reference, both squarer stages and the pair are drawn by klayout.db scripts
 in ``layout/`` (``make layout``) and are DRC clean in KLayout and Magic with an LVS match in the CI
 run. Every port is labelled on metal in the top cell. Magic writes an abstract view of each cell from
 its GDS (``make lef``, into build/lef), which signoff's lef check reads.
@@ -677,6 +680,12 @@ its GDS (``make lef``, into build/lef), which signoff's lef check reads.
      - 86
      - An NMOS and a PMOS column with the signal lane between them, the second stage drawn as the first
        stage's devices
+   * - lazosc_pair
+     - 235,095
+     - The reference on the axis, channel A to its right and channel B as its mirror, each channel's
+       amplifier, squarer stages and filter bars inside its own guard ring on its own isolated
+       substrate (1028 um by 229 um). Each bias line is of equal length to both sides, and each
+       channel's sensor pins are on its own side
 
 .. figure:: layout/lazosc_amp.png
    :width: 80%
@@ -697,6 +706,11 @@ its GDS (``make lef``, into build/lef), which signoff's lef check reads.
    :width: 20%
 
    lazosc_sqbuf, drawn by layout/lazosc_sqbuf.py.
+
+.. figure:: layout/lazosc_pair.png
+   :width: 100%
+
+   lazosc_pair, placed and joined by layout/lazosc_pair.py.
 
 The counter goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), timed at
 ss, 1.60 V, -40 C and ff, 1.95 V, -40 C, the kit's Liberty corners nearest the IP's range. It routes

@@ -351,6 +351,12 @@ Trapezoidal ringing on the drawn pair
    crossed the mean of xin several times at each edge, so the bench read 9.2 MHz for the oscillating
    channel. Its rising crossings are now counted with a hysteresis of a tenth of the swing.
 
+xin across the bias lines of the drawn pair
+   In the first drawing of the pair, xin left each amplifier across its own bottom-limiter gate line
+   and added 0.23 fF from xin to vbn, the largest coupling of a sensor pin to a shared line. xin now
+   leaves the amplifier below that line, and the extraction holds 0.28 fF from xin to the channel's
+   own filtered vbn and none to the shared one.
+
 Counter rerun in the operating-point search
    The pair bench first searched for its operating point with ``op`` and ``reset`` in a loop, as the
    other pair benches do, and d_cosim then refused to run Icarus a second time ("This VVP simulation

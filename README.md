@@ -65,8 +65,9 @@ The amplifier, the reference, both squarer stages and the pair are drawn. Every 
 `signoff/lazosc.toml` simulates the extracted netlists of the four leaf cells: Magic's capacitance
 extraction with the sidewall capacitance of the poly resistor bars added (`make extracted`). The pair
 benches there join those cells by the pair's schematic, so the pair's own wiring is left out and its
-four filter bars are schematic devices, and the drawn pair's own configuration runs the crosstalk bench on the flat
-extraction of the whole pair. signoff marks a row "on the schematic" wherever its bench holds the
+four filter bars are schematic devices, and the drawn pair's own configuration runs the pair,
+crosstalk, pair pulling and disabled benches again on the flat extraction of the whole pair, at the
+three corners without mismatch samples. signoff marks a row "on the schematic" wherever its bench holds the
 counter input buffer, a kit cell given as a schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
