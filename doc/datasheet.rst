@@ -9,7 +9,8 @@ own start-up, a squarer that makes the sine rail to rail, and a dual-edge freque
 19-bit result latch and a serial port. It runs from one supply of 1.7 V to 1.9 V over -20 C to 70 C
 and draws 13.8 uA while oscillating at typical. Its main figure is the amplifier's input noise at
 resonance, 7.8 nV/rtHz at typical, because it sets the smallest frequency shift, and so the smallest
-adsorbed mass, that can be resolved.
+adsorbed mass, that can be resolved. lazosc_pair holds two such channels on one reference, for a coated and an uncoated
+sensor read over one gate, and draws 26.4 uA at typical with both oscillating.
 
 Block diagram
 -------------
@@ -62,6 +63,14 @@ Blocks
    * - lazosc_sqbuf
      - Squarer buffer: a second matched inverter, a sharpening inverter and a NAND with en, so that clk
        is low while the channel is disabled.
+   * - lazosc_pair
+     - Two channels (an amplifier and a squarer each) on one reference, with a supply pair for each
+       channel and a 250 kohm res_high_po bar in series with each channel's vbn and vbp. See Matched
+       pair
+   * - lazosc_pair_counter
+     - Two dual-edge counters on one gate with 23-bit edge counters and 24-bit sums, both results
+       latched together and read as one 52-bit frame. The edge counters of both counters are one
+       module, lazosc_edge_counter
    * - lazosc_counter
      - Gate timer on clk_ref, rising- and falling-edge counters of 18 bits with their own gate
        synchronisers, 19-bit saturating sum, result latch, shadow register and serial port.
@@ -423,7 +432,7 @@ a schematic), and the current with en low from that target's disabled bench.
      - extracted, channel (make curves)
    * - Start-up, en to 90% of the final amplitude (us)
      - 150 or less
-     - 68.2
+     - 67.9
      - 82.0
      - 64.0
      - extracted, channel
@@ -460,7 +469,7 @@ a schematic), and the current with en low from that target's disabled bench.
    * - Amplifier self-bias loop phase margin (deg)
      - 45 or more
      - 105.5
-     - 132.8
+     - 132.7
      - 104.3
      - extracted, amp_loop
    * - Squarer duty cycle, worst of 50 mV, 0.2 V and 0.8 V peak (%)
@@ -477,9 +486,9 @@ a schematic), and the current with en low from that target's disabled bench.
      - extracted, duty
    * - Squarer self-bias loop phase margin (deg)
      - 45 or more
-     - 65.6
-     - 64.3
-     - 69.1
+     - 65.2
+     - 63.8
+     - 68.7
      - extracted, squarer_loop
    * - Reference settling after en (us)
      - 20 or less
@@ -505,18 +514,18 @@ a schematic), and the current with en low from that target's disabled bench.
      - 0.340
      - 0.331
      - extracted, ref_loop
-   * - Frequency pulled by a 1.7 V to 1.9 V supply step (ppm)
+   * - Frequency pulled by a 1.7 V to 1.9 V supply change (ppm), two settled runs
      - 200 or less (stretch)
-     - 96.6
-     - 45.4
-     - 37.4
+     - 48.1
+     - 55.0
+     - 41.4
      - extracted, pulling
    * - Swing margin at xout to each rail of the amplifier (V)
      - 0.1 or more (own row)
      - 0.160
      - 0.409
      - 0.022
-     - extracted, channel; open
+     - extracted, channel; out of reach
    * - Top-limiter current over bottom-limiter current, worst of 30 samples
      - 1.1 or more (own row)
      - 1.45
@@ -567,16 +576,90 @@ routed layout is timed by the flow at its own slow and fast corners:
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate (ns)
      - 0 or more
-     - 25.03
+     - 24.89
    * - Worst hold slack, slow and fast corners, 5% derate (ns)
      - 0 or more
-     - 0.114
+     - 0.098
    * - Detailed-route violations
      - 0
      - 0
    * - Timing derate, early and late (%)
      - 5 or more
      - 5
+
+Pair characteristics
+~~~~~~~~~~~~~~~~~~~~
+
+These are rows of the project's own, from the same CI run. "Cells" means the leaf cells' extracted
+netlists joined by the pair's schematic (``signoff/lazosc.toml``, which also holds the mismatch
+samples); "drawn pair" means the flat extraction of the whole drawn pair (``signoff/lazosc_pair.toml``).
+Every pair bench starts near its final amplitude with sensor B resonating 2,000 ppm above sensor A,
+except crosstalk, where the quiet channel keeps only C0 across its pins. In crosstalk each of the six
+supply lines runs through 1 ohm and 1 nH, and the substrate is extracted as capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 25
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist, bench
+   * - Count error of channels a and b, 10 us gate (counts)
+     - -1 to 1
+     - 0.61, -0.53
+     - -0.25, 0.60
+     - 0.49, -0.66
+     - drawn pair, pair
+   * - Supply current, both channels oscillating (uA)
+     - 30 or less
+     - 26.4
+     -
+     -
+     - drawn pair, pair
+   * - Lock range, both directions (ppm)
+     - 1 or less
+     - 0.010
+     - 0.007
+     - 0.022
+     - drawn pair, crosstalk
+   * - Voltage across the quiet pins from the other channel (uV)
+     -
+     - 0.14
+     - 0.07
+     - 0.30
+     - cells, crosstalk
+   * - Pull of the difference for a 1.7 V to 1.9 V step (ppm)
+     - 5 or less
+     - 0.59
+     - 2.84
+     - 0.09
+     - drawn pair, pair_pulling
+   * - The same, worst of 10 mismatch samples (ppm)
+     - 5 or less
+     - 0.85
+     -
+     -
+     - cells, pair_pulling
+   * - Supply current of each channel with en low (nA)
+     - 100 or less
+     - 0.58
+     - 0.03
+     - 56.9
+     - drawn pair, pair_disabled
+   * - Supply current of the reference with en low (nA)
+     - 100 or less
+     - 0.06
+     - 0.04
+     - 0.35
+     - drawn pair, pair_disabled
+
+The leaf cells with the pair's schematic give the same figures within 0.01 counts, 0.06 uA and
+0.04 ppm, and a lock range of 0.015, 0.011 and 0.027 ppm. Each channel's own pull in the pair's step
+bench is 42.6 ppm and 42.0 ppm at tt, read 20 us to 40 us after the step, and carries a few ppm of
+the settling that the difference cancels (Design review, case 60).
 
 Frequency and load capacitance
 ------------------------------
@@ -713,8 +796,11 @@ its GDS (``make lef``, into build/lef), which signoff's lef check reads.
    lazosc_pair, placed and joined by layout/lazosc_pair.py.
 
 The counter goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), timed at
-ss, 1.60 V, -40 C and ff, 1.95 V, -40 C, the kit's Liberty corners nearest the IP's range. It routes
-in a core of 138 um by 136 um with 968 instances (156 flip-flops) besides fill.
+ss, 1.60 V, -40 C and ff, 1.95 V, -40 C, the kit's Liberty corners nearest the IP's range, and the
+pair counter through the same script (``sh flow/bench.sh lazosc_pair_counter``). In the CI run the
+counter routes with 9,054 um2 of cells in a core of 18,893 um2 and the pair counter with 18,255 um2
+in 38,917 um2 (47% to 48% utilisation). The pair counter's worst setup and hold slacks with a 5%
+derate are 23.04 ns and 0.103 ns, with no route violation.
 
 Main curves
 -----------

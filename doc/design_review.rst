@@ -469,7 +469,7 @@ items list.
      - high, for the fault
      - The pair counter bench sweeps gates whose f T has a fraction over three frequencies, three duty
        cycles and eight input phases against the exact edge count of each case, which the fault
-       misses in 52 checks (a patched copy run outside CI).
+       misses in 52 checks in the CI run.
      - fault_pair_counter_edge on pair_counter_checks
    * - 59
      - A stimulus clock toggled by a fixed delay at 1 ps resolution loses up to 6 ppm over a 1 s gate
@@ -526,8 +526,9 @@ items list.
    * - 65
      - Ten mismatch samples of a 92 us pair run and the pair's other benches may take CI past its aim.
      - medium
-     - Runs start near the final amplitude and signoff runs the samples side by side. The CI time and
-       the longest run are recorded in the README.
+     - Runs start near the final amplitude and signoff runs the samples side by side. Each pulling
+       sample took about 6 min in the CI run, which took 40 min 30 s on 8 cores in all, with the
+       channel bench's 16 min a corner as the longest single runs.
      - CI run time
    * - 66
      - Read literally, a supply current taken as the mean of the three supplies gives a third of the

@@ -74,21 +74,21 @@ counter input buffer, a kit cell given as a schematic.
 |---|---|---|---|---|---|---|
 | function_typical (10 us gate, count error) | -1 to 1 counts | 0.62 | | | extracted | yes |
 | count_error | -1 to 1 counts | 0.62 | -0.24 | -0.52 | extracted | yes |
-| startup_time | 150 us or less | 68.2 | 82.0 | 64.0 | extracted | yes |
+| startup_time | 150 us or less | 67.9 | 82.0 | 64.0 | extracted | yes |
 | supply_current | 50 uA or less | 13.8 | | | extracted | yes |
 | neg_resistance | 1500 ohm or more | 2249 | 1690 | 2909 | extracted | yes |
 | neg_resistance_mismatch (worst of 30) | 1500 ohm or more | 2157 | 1602 | 2814 | extracted | yes |
 | amp_noise | 15 nV/rtHz or less | 7.80 | 7.46 | 7.99 | extracted | yes |
-| amp_bias_loop (phase margin) | 45 deg or more | 105.5 | 132.8 | 104.3 | extracted | yes |
+| amp_bias_loop (phase margin) | 45 deg or more | 105.5 | 132.7 | 104.3 | extracted | yes |
 | duty_cycle (worst of 50 mV, 0.2 V, 0.8 V) | 45% to 55% | 49.60 | 49.31 | 50.83 | extracted | yes |
 | duty_cycle_mismatch (worst of 30, 50 mV and 0.8 V) | 45% to 55% | 50.94 | 48.57 | 51.68 | extracted | yes |
-| squarer_bias_loop (phase margin) | 45 deg or more | 65.6 | 64.3 | 69.1 | extracted | yes |
+| squarer_bias_loop (phase margin) | 45 deg or more | 65.2 | 63.8 | 68.7 | extracted | yes |
 | ref_enable | 20 us or less | 2.28 | 2.88 | 1.87 | extracted | yes |
 | ref_enable_mismatch (worst of 30) | 20 us or less | 2.29 | | | extracted | yes |
 | ref_supply_ramp | 20 us or less | 9.79 | 10.73 | 9.05 | extracted | yes |
 | ref_loop_gain | 0.7 V/V or less | 0.333 | 0.340 | 0.331 | extracted | yes |
-| supply_pulling (stretch) | 200 ppm or less | 96.6 | 45.4 | 37.4 | extracted | yes |
-| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.160 | 0.409 | 0.022 | extracted | no, open |
+| supply_pulling (stretch, two settled runs at 1.7 V and 1.9 V) | 200 ppm or less | 48.1 | 55.0 | 41.4 | extracted | yes |
+| swing_margin (a row of the project, from the architecture budget) | 0.1 V or more | 0.161 | 0.409 | 0.022 | extracted | no, out of reach |
 | ref_enable_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | ref_ramp_end (a row of the project) | 0.95 or more | 1.000 | 1.000 | 1.000 | extracted | yes |
 | top_limiter_ratio (a row of the project, worst of 30) | 1.1 or more | 1.45 | 1.33 | 1.52 | extracted | yes |
@@ -98,8 +98,31 @@ counter input buffer, a kit cell given as a schematic.
 | counter_1ms, counter_10ms, counter_50ms (exact 3.6 MHz) | 7,200, 72,000, 360,000, each within 1 | 7200, 72000, 360000 | | | Icarus | yes |
 | counter_checks (self-checks that failed) | 0 | 0 of 1329 | | | Icarus | yes |
 | counter_reset (outputs unknown after reset) | 0 | 0 | | | Icarus | yes |
-| flow_setup, flow_hold (worst of slow and fast, 5% derate) | 0 ns or more | 25.03, 0.114 | | | routed counter | yes |
+| flow_setup, flow_hold (worst of slow and fast, 5% derate) | 0 ns or more | 24.89, 0.098 | | | routed counter | yes |
 | flow_routing, flow_derate | 0 markers, 5% or more | 0, 5 | | | routed counter | yes |
+
+The pair's rows are the project's own. Each appears twice: in `signoff/lazosc.toml`, on the leaf
+cells' extraction joined by the pair's schematic (marked "cells"), and in `signoff/lazosc_pair.toml`,
+on the flat extraction of the drawn pair (marked "drawn pair"). The mismatch samples run on the first
+only.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Met |
+|---|---|---|---|---|---|---|
+| pair_count_error_a, pair_count_error_b (10 us gate) | -1 to 1 counts | 0.61, -0.54 | -0.25, 0.60 | 0.48, -0.67 | cells | yes |
+| pair_count_error_a, pair_count_error_b | -1 to 1 counts | 0.61, -0.53 | -0.25, 0.60 | 0.49, -0.66 | drawn pair | yes |
+| pair_supply_current (both channels, one reference) | 30 uA or less | 26.4 | | | cells; drawn pair 26.4 | yes |
+| lock_range (Adler, both directions, supplies through 1 ohm and 1 nH) | 1 ppm or less | 0.015 | 0.011 | 0.027 | cells | yes |
+| lock_range | 1 ppm or less | 0.010 | 0.007 | 0.022 | drawn pair | yes |
+| pair_diff_pull (1.7 V to 1.9 V step, difference of the two frequencies) | 5 ppm or less | 0.55 | 2.86 | 0.11 | cells | yes |
+| pair_diff_pull | 5 ppm or less | 0.59 | 2.84 | 0.09 | drawn pair | yes |
+| pair_diff_pull_mismatch (worst of 10) | 5 ppm or less | 0.85 | | | cells | yes |
+| pair_disabled_a, pair_disabled_b (en low) | 100 nA or less | 0.58, 0.58 | 0.03, 0.03 | 56.9, 56.9 | cells and drawn pair | yes |
+| pair_disabled_ref (en low) | 100 nA or less | 0.06 | 0.04 | 0.35 | cells and drawn pair | yes |
+| pair_counter_1ms_a to pair_counter_1s_b (A at 3.6 MHz, B 100 ppm lower) | 2 f T within 1 | 7200/7200, 72000/71993, 360000/359964, 7200000/7199280 | | | Icarus | yes |
+| pair_counter_carry_a, pair_counter_carry_b (7 MHz, 1 s) | 2 f T within 1 | 14000000, 13998600 | | | Icarus | yes |
+| pair_counter_checks, pair_counter_reset | 0 | 0 of 2256, 0 | | | Icarus | yes |
+| pair_flow_setup, pair_flow_hold (5% derate) | 0 ns or more | 23.04, 0.103 | | | routed pair counter | yes |
+| pair_flow_routing, pair_flow_derate | 0 markers, 5% or more | 0, 5 | | | routed pair counter | yes |
 
 The channel oscillates at 3.7192 MHz at tt with 0.44 V peak at xin. The real-number model gives
 3,719,098 Hz at tt against 3,719,170 Hz for the transistor oscillation of the same network. The logic
@@ -107,13 +130,15 @@ rows are judged at one corner, because no process corner bears on a logic simula
 times the routed counter at its own slow and fast Liberty corners (ss, 1.60 V, -40 C and ff, 1.95 V,
 -40 C, the kit's files nearest the IP's range).
 
-Every figure above comes from one run of `signoff run signoff/lazosc.toml` (the CI run of this
-revision, `.ci/run` on a fresh clone with an empty HOME, on 8 cores; it had not finished its planted
-faults and measurement tests when these figures were copied, after more than 35 minutes) at the three
-corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors
-and capacitors, ff_hot at 1.9 V and 70 C with low resistors and capacitors), with mismatch samples at
-the corners that each row names. The drawn cells are judged on their own by their configurations of
-kind analog, in the same CI run:
+Every figure above comes from the CI run of this revision (`.ci/run` on a fresh clone with an empty
+HOME, on 8 cores, green with 100 passed and 0 failed in 40 min 30 s; the documents were brought up to
+date after it, and nothing that the run simulates changed), through `signoff run` of
+`signoff/lazosc.toml` and `signoff/lazosc_pair.toml`, at the three corners of the specification (tt at
+1.8 V and 27 C, ss_cold at 1.7 V and -20 C with high resistors and capacitors, ff_hot at 1.9 V and
+70 C with low resistors and capacitors), with mismatch samples at the corners that each row names.
+The longest configuration was lazosc, whose rows took 33.5 min and its faults 6.5 min, and the
+longest single runs were the channel bench's, about 16 min a corner. The drawn cells are judged on
+their own by their configurations of kind analog, in the same CI run:
 
 | Cell | Area | Row on the cell alone (extracted) | tt | ss_cold | ff_hot | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|---|---|---|
@@ -121,18 +146,28 @@ kind analog, in the same CI run:
 | lazosc_ref | 6,381 um2 | ref_enable, us | 2.28 | 2.88 | 1.87 | 0, 0 | match |
 | lazosc_sqin | 25,109 um2 | duty_cycle (worst of three amplitudes), % | 49.63 | 49.36 | 50.88 | 0, 0 | match |
 | lazosc_sqbuf | 86 um2 | duty_cycle (worst of three amplitudes), % | 49.62 | 49.32 | 51.40 | 0, 0 | match |
+| lazosc_pair | 235,095 um2 | lock_range, ppm (and the pair rows above) | 0.010 | 0.007 | 0.022 | 0, 0 | match |
 
 In the analog configurations the other cells are their schematics. Every drawn cell also passes the
 lef check on the abstract view that Magic writes from its GDS (`make lef`). The pictures of the drawn
 cells are in `doc/layout/`, made by `make plots` from the built GDS. The crossings of the corners outside CI
 are in Crossings (`doc/crossings.rst`).
 
-CI runs the four planted faults: fault_reference_startup (start-up kick on vbn, caught by
-ref_enable_end with a ratio near 2e-6), fault_feedback_via (feedback resistor open at xin, caught by
-LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resistance at 66.6 ohm to
-169.1 ohm over the corners) and fault_counter_edge (falling-edge counter fed by the rising-edge
-synchroniser, caught by counter_checks with 36 failed checks, through the gates whose f T has a
-fraction).
+CI runs six planted faults, and catches each: fault_reference_startup (start-up kick on vbn, caught
+by ref_enable_end with a ratio near 2e-6), fault_feedback_via (feedback resistor open at xin, caught
+by LVS), fault_limiter_ratio (bottom limiter mirrored 1:1, caught by model_neg_resistance at 66.8 ohm
+to 169.1 ohm over the corners), fault_counter_edge and fault_pair_counter_edge (the falling-edge
+counter of the shared edge-counter module fed by the rising-edge synchroniser, caught by
+counter_checks with 36 failed checks and by pair_counter_checks with 52, through the gates whose f T
+has a fraction), and fault_pair_pins (channel B's xin_b and xout_b labels swapped in the pair's
+layout script, caught by LVS).
+
+The pulling bench now reads two runs, started near their final amplitude at 1.7 V and at 1.9 V, from
+the mean of the rising and falling crossing frequencies. The old 96.8 ppm at tt was mostly the bias
+of xin still rising through Rf, which moves the rising crossings alone (Attempts, Common supply
+pull). The pair drift against temperature, outside CI, is in Model records: each channel moves
+between -14 ppm and -27 ppm at both -20 C and 70 C against 27 C, and the difference of the two moves by 0.02 ppm to
+2.8 ppm over five mismatch samples.
 
 Only SIGNOFF PASS is signed off. Every row of the specification is built and met. The project's own
 swing_margin row is missed at ff_hot and stays open in `signoff/pending` as out of reach, with its
